@@ -1,0 +1,79 @@
+Design review
+=============
+
+The column architecture was reviewed before any circuit was designed, by reviewers who had only the specification, the plan and the locked limits. Each finding below was shown with a failing case and fixed in the plan. No limit was eased. Findings 12 and 13 came from a second reading of the plan and the specification, without simulation, and were checked on the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The inverting input sits at the lineout2 level during write-back and rejoins the summing node at vref. Its junction, overlap and wire charge lands on C_f, 1.2 to 1.4 mV input-referred at tt and ss_cold, 4 to 10 mV with the pair's well on avdd. It follows the pixel level, so autozero cannot remove it.
+     - high
+     - Restore phase at clock 29 puts the OTA back in unity gain on vref with the summing node open. Every phase change has a one-clock gap. The input pair's n-well is tied to its source.
+     - function row (rows at 325 and 568 pA), step and frame rows
+   * - 2
+     - The output was vout_ref - 8 x (change) while the rows compare with +8 x the lineout1 change, so the 1% step read an error of 6.2 mV and a gain of -8.
+     - high
+     - The difference output is vout_ref - out in every bench.
+     - step and gain rows
+   * - 3
+     - A transmission gate of standard devices is below threshold for a store near 1.0 V at ss_cold. Its resistance reaches megohms and the write-back loop rings or never settles.
+     - high
+     - Gate, dummies and write-back switch are lvt devices, sized for 13 kOhm or less from 0.86 to 1.28 V at ss_cold.
+     - writeback_phase_margin row at ss_cold with the store at 0.9 V; the stability bench prints gate_kohm
+   * - 4
+     - The 1 mV rows had no budget for systematic error. With 60 dB of OTA gain the 0.3 V output move between autozero and amplify costs 0.38 mV.
+     - medium
+     - A systematic budget of about 0.6 mV, at least 70 dB of DC gain at every corner, a half-size dummy on the autozero switch.
+     - step and function rows; the stability bench prints dc_gain_db
+   * - 5
+     - Select switches with their gates on avdd move their drop with the ripple. A minimum select at 3 uA brought the ripple budget to 1.3 mV.
+     - medium
+     - Wide nfet_01v8_lvt select switches that drop under 2 mV.
+     - supply_ripple row
+   * - 6
+     - An OTA second pole at 12 MHz passes the 60 degree amplifier row but costs 20 degrees at the 5 MHz write-back crossover.
+     - medium
+     - OTA second pole above 35 MHz, gate and follower poles above 20 MHz.
+     - amplifier_phase_margin and writeback_phase_margin rows
+   * - 7
+     - The whole-column benches did not say that the sequencer runs in them, and the mapped sequencer in transistors would take about 16 minutes a corner.
+     - medium
+     - Whole-column benches run the sequencer RTL through d_cosim, with kit inverters as transistors on every control line. Only the power bench runs the mapped netlist.
+     - function row at every corner; CI wall time
+   * - 8
+     - A 205-clock bench frame integrates 3% less charge than the full-rate frame.
+     - medium
+     - A 214-clock frame with reset released 10 clocks before write falls.
+     - step and function benches print the photodiode swing of the reference frame
+   * - 9
+     - The default gmin of 1e-12 S across every junction puts about 1.6 pA on the store, 0.9 mV of droop a frame.
+     - medium
+     - gmin is 1e-15 in the configuration's spice options.
+     - droop row at 70 C
+   * - 10
+     - The settling budget left 0.09 us at ss_hot before layout, and only the gain row was planned on the extracted core.
+     - medium
+     - Size for 0.8 MHz closed-loop bandwidth. The layout key puts every row on the extracted amplifier.
+     - settling row; on the extracted amplifier once it is drawn
+   * - 11
+     - The noise estimate counted the store's kT/C once, although the frame is written twice.
+     - low
+     - The estimate counts both writes (205 uV in the plan).
+     - noise row
+   * - 12
+     - A pixel that droops 1.5 mV in 500 us at ff_hot passes the 2 mV droop row. The step and function rows use 52.2 us frames and see a tenth of it, and the full-rate frame row runs only at tt and 27 C. At 2000 frames/s and 70 C the droop adds to the difference at once, so identical frames would read about 1.5 mV.
+     - medium
+     - The project row step_with_droop holds the step error plus the 500 us droop at 70 C to 1 mV at every corner. The droop row stays.
+     - step_with_droop row
+   * - 13
+     - No read instant is defined in the 4.8 us hold. Ripple on lineout2 sampled at autozero and again at the read gives an error between 0.38 and 1.62 times the ripple amplitude, depending on the instant, and changing the supply phase moves both samples together.
+     - medium
+     - The ripple measurement takes the worst error over the whole hold window, which spans several ripple periods, at each of the four phases.
+     - supply_ripple row; the ripple measurement's tests
