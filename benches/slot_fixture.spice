@@ -1,5 +1,5 @@
 * one pixel read slot after slot, 64 clocks each, with its column blocks
-* the bench sets vpd_source and the parameter read_time
+* the bench sets the photodiode level with vpd_source
 
 .param clock = {1/4.096e6}
 .param slot = {64*clock}

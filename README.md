@@ -47,7 +47,7 @@ Schematic figures, with estimated wire loads and junction areas. No block is dra
 | Write-back loop phase margin | at least 45 deg | 51.9 deg | ss_cold | 60.2 deg at ff_hot |
 | Step error plus 500 us droop at 70 C (project row) | at most 1 mV | 0.317 mV | worst of each over the corners |  |
 
-From `signoff run signoff/jamdel.toml`, run by `make check` on 21 December 2026 on the circuits of the first commit, at tt, ss_cold, ss_hot and ff_hot. The run ended SIGNOFF OPEN: the model, the sequencer's model bench and its flow rows are not built yet and stand in signoff/pending. The run took 38 minutes on 8 cores, all of it set by the 1.5 ms full-rate frame bench, which ran alone for most of that time.
+From `signoff run signoff/jamdel.toml`, run by `make check` on 21 December 2026 on the circuits of the first commit, at tt, ss_cold, ss_hot and ff_hot. The run ended SIGNOFF OPEN: the model, the sequencer's model bench and its flow rows are not built yet and stand in signoff/pending. The whole CI run (.ci/run on a clean clone) took 35 minutes on 8 cores, set by the 1.5 ms full-rate frame bench, which runs for nearly all of it.
 
 ## Blocks
 
