@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with what showed it, its cause and its fix.
+Each entry is a failure met while the first cut was designed, with what showed it, its cause and its fix. Its figures come from `signoff sim signoff/jamdel.toml BENCH --corner CORNER` runs of the bench and corner that the entry names, on 21 December 2026, or from single-device operating points in the kit where it says so. The figures of the column as it now stands are in the README, from the full sign-off run.
 
 Store droop from the write gate's n+ junction
 ---------------------------------------------
