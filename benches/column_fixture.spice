@@ -3,6 +3,9 @@
 
 .param clock = {1/4.096e6}
 
+* KLU halves the factor and solve time of the whole column and gives the same figures
+.options klu
+
 * rails
 vrst_source vrst_source 0 1.25
 rvrst vrst_source vrst 100
@@ -18,6 +21,17 @@ iref avdd iref 1u
 * the Icarus image has already passed, and the shim reports a time reversal error.
 vclock clock_in 0 pulse(0 {vdd} 224.040625n 40n 40n {clock-40n} {2*clock})
 vreset reset_in 0 pwl(0 0 100n 0 101n {vdd})
+
+* levels at reset
+* The sequencer holds every phase off in reset, so the summing node, the feedback plate, both
+* amplifier inputs and every store hang on junction leakage alone at gmin=1e-15, and the operating
+* point needed gmin stepping or the transient fallback. They start from these levels instead, and
+* the first autozero and write-back of each row set them.
+.ic v(xcolumn.sum)=0.5 v(xcolumn.cf)=0.8 v(xcolumn.inp)=0.5 v(xcolumn.inn)=0.5
+.ic v(xcolumn.xpixel0.store)=1.05 v(xcolumn.xpixel1.store)=1.05 v(xcolumn.xpixel2.store)=1.05 v(xcolumn.xpixel3.store)=1.05 v(xcolumn.xpixel4.store)=1.05 v(xcolumn.xpixel5.store)=1.05 v(xcolumn.xpixel6.store)=1.05 v(xcolumn.xpixel7.store)=1.05
+.ic v(xcolumn.xpixel8.store)=1.05 v(xcolumn.xpixel9.store)=1.05 v(xcolumn.xpixel10.store)=1.05 v(xcolumn.xpixel11.store)=1.05 v(xcolumn.xpixel12.store)=1.05 v(xcolumn.xpixel13.store)=1.05 v(xcolumn.xpixel14.store)=1.05 v(xcolumn.xpixel15.store)=1.05
+.ic v(xcolumn.xpixel16.store)=1.05 v(xcolumn.xpixel17.store)=1.05 v(xcolumn.xpixel18.store)=1.05 v(xcolumn.xpixel19.store)=1.05 v(xcolumn.xpixel20.store)=1.05 v(xcolumn.xpixel21.store)=1.05 v(xcolumn.xpixel22.store)=1.05 v(xcolumn.xpixel23.store)=1.05
+.ic v(xcolumn.xpixel24.store)=1.05 v(xcolumn.xpixel25.store)=1.05 v(xcolumn.xpixel26.store)=1.05 v(xcolumn.xpixel27.store)=1.05 v(xcolumn.xpixel28.store)=1.05 v(xcolumn.xpixel29.store)=1.05 v(xcolumn.xpixel30.store)=1.05 v(xcolumn.xpixel31.store)=1.05
 
 * photodiodes
 xphotodiode0 pd0 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7

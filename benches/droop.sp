@@ -25,8 +25,8 @@ vrst_n rst_n 0 0
 vselect select 0 0
 cpdlow pdlow 0 788f
 cpdhigh pdhigh 0 788f
-xlow pdlow lineout1 lineout2 wline rst_n select write_low write_n_low vrst avdd 0 jamdel_pixel
-xhigh pdhigh lineout1 lineout2 wline rst_n select write_high write_n_high vrst avdd 0 jamdel_pixel
+xlow pdlow lineout1 lineout2 wline rst_n select write_low write_n_low vrst avdd 0 avdd jamdel_pixel
+xhigh pdhigh lineout1 lineout2 wline rst_n select write_high write_n_high vrst avdd 0 avdd jamdel_pixel
 xbias iref lineout1 lineout2 ibias avdd 0 jamdel_bias
 vibias ibias 0 1.0
 

@@ -4,13 +4,13 @@ jamdel power bench
 .include build/sequencer/jamdel_sequencer_mapped.spice
 
 .param clock = {1/4.096e6}
-.param start = 1u
+.param start = 5u
 
 * supplies
 * the sequencer's supply node is vccd, because in hsa mode a node named dvdd on a line with
 * braces is read as the parameter dvdd
-vdd avdd 0 pwl(0 0 100n {vdd})
-vsequencer vccd 0 pwl(0 0 100n {dvdd})
+vdd avdd 0 {vdd}
+vsequencer vccd 0 {dvdd}
 
 * rails
 vrst_source vrst_source 0 1.25
@@ -91,8 +91,15 @@ xphotodiode31 pd31 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * clock and reset
-* the clock stays low while the column settles, and its first rising edge is clock 0 of row 0
-vclock clock_in 0 pulse(0 {dvdd} {start} 1n 1n {clock/2-1n} {clock})
+* The clock stays low and the sequencer in reset for 5 us, so the column settles while the
+* simulator takes long steps. The first rising edge is clock 0 of row 0.
+* The clock source has 20 ns edges and is squared by two kit inverters on their own supply. With
+* 1 ns edges ngspice 45 now and then steps across an edge of the long pulse train without stopping
+* at its corner, and a flip-flop of the sequencer then latches a wrong count.
+vclock clock_source 0 pulse(0 {dvdd} {start-10n} 20n 20n {clock/2-20n} {clock})
+vclock_supply clock_supply 0 {dvdd}
+xclockin clock_source 0 0 clock_supply clock_supply clock_bar sky130_fd_sc_hd__inv_1
+xclockout clock_bar 0 0 clock_supply clock_supply clock_in sky130_fd_sc_hd__inv_1
 xclock clock_in 0 0 vccd vccd clk sky130_fd_sc_hd__clkbuf_4
 vreset reset_n 0 pwl(0 0 {start-clock/2} 0 {start-clock/2+1n} {dvdd})
 
@@ -118,32 +125,80 @@ xcolumn avdd 0 vrst vref vout_ref iref
 + jamdel_column
 
 * starting state
-* The transient starts from a supply ramp and these levels, because the operating point of the
-* logic takes minutes of gmin stepping.
+* The transient starts at full supply from these levels (uic), because the operating point of the
+* logic takes minutes of gmin stepping. Every store starts near the level that rows 0 to 2 write in
+* the first frame, so each read sees a change of a few tens of millivolts, as at a nearly fixed
+* scene, and the output stays inside its range. wline starts with the stores, because the write
+* gates conduct until the sequencer's outputs come up.
 .ic v(pd0)=1.25 v(pd1)=1.25 v(pd2)=1.25 v(pd3)=1.25 v(pd4)=1.25 v(pd5)=1.25 v(pd6)=1.25 v(pd7)=1.25 v(pd8)=1.25 v(pd9)=1.25 v(pd10)=1.25 v(pd11)=1.25 v(pd12)=1.25 v(pd13)=1.25 v(pd14)=1.25 v(pd15)=1.25
 .ic v(pd16)=1.25 v(pd17)=1.25 v(pd18)=1.25 v(pd19)=1.25 v(pd20)=1.25 v(pd21)=1.25 v(pd22)=1.25 v(pd23)=1.25 v(pd24)=1.25 v(pd25)=1.25 v(pd26)=1.25 v(pd27)=1.25 v(pd28)=1.25 v(pd29)=1.25 v(pd30)=1.25 v(pd31)=1.25
-.ic v(xcolumn.xpixel0.store)=1.05 v(xcolumn.xpixel1.store)=1.05 v(xcolumn.xpixel2.store)=1.05 v(xcolumn.xpixel3.store)=1.05 v(xcolumn.xpixel4.store)=1.05 v(xcolumn.xpixel5.store)=1.05 v(xcolumn.xpixel6.store)=1.05 v(xcolumn.xpixel7.store)=1.05 v(xcolumn.xpixel8.store)=1.05 v(xcolumn.xpixel9.store)=1.05 v(xcolumn.xpixel10.store)=1.05 v(xcolumn.xpixel11.store)=1.05 v(xcolumn.xpixel12.store)=1.05 v(xcolumn.xpixel13.store)=1.05 v(xcolumn.xpixel14.store)=1.05 v(xcolumn.xpixel15.store)=1.05
-.ic v(xcolumn.xpixel16.store)=1.05 v(xcolumn.xpixel17.store)=1.05 v(xcolumn.xpixel18.store)=1.05 v(xcolumn.xpixel19.store)=1.05 v(xcolumn.xpixel20.store)=1.05 v(xcolumn.xpixel21.store)=1.05 v(xcolumn.xpixel22.store)=1.05 v(xcolumn.xpixel23.store)=1.05 v(xcolumn.xpixel24.store)=1.05 v(xcolumn.xpixel25.store)=1.05 v(xcolumn.xpixel26.store)=1.05 v(xcolumn.xpixel27.store)=1.05 v(xcolumn.xpixel28.store)=1.05 v(xcolumn.xpixel29.store)=1.05 v(xcolumn.xpixel30.store)=1.05 v(xcolumn.xpixel31.store)=1.05
+.ic v(xcolumn.xpixel0.store)=1.24 v(xcolumn.xpixel1.store)=1.24 v(xcolumn.xpixel2.store)=1.24 v(xcolumn.xpixel3.store)=1.24 v(xcolumn.xpixel4.store)=1.24 v(xcolumn.xpixel5.store)=1.24 v(xcolumn.xpixel6.store)=1.24 v(xcolumn.xpixel7.store)=1.24 v(xcolumn.xpixel8.store)=1.24 v(xcolumn.xpixel9.store)=1.24 v(xcolumn.xpixel10.store)=1.24 v(xcolumn.xpixel11.store)=1.24 v(xcolumn.xpixel12.store)=1.24 v(xcolumn.xpixel13.store)=1.24 v(xcolumn.xpixel14.store)=1.24 v(xcolumn.xpixel15.store)=1.24
+.ic v(xcolumn.xpixel16.store)=1.24 v(xcolumn.xpixel17.store)=1.24 v(xcolumn.xpixel18.store)=1.24 v(xcolumn.xpixel19.store)=1.24 v(xcolumn.xpixel20.store)=1.24 v(xcolumn.xpixel21.store)=1.24 v(xcolumn.xpixel22.store)=1.24 v(xcolumn.xpixel23.store)=1.24 v(xcolumn.xpixel24.store)=1.24 v(xcolumn.xpixel25.store)=1.24 v(xcolumn.xpixel26.store)=1.24 v(xcolumn.xpixel27.store)=1.24 v(xcolumn.xpixel28.store)=1.24 v(xcolumn.xpixel29.store)=1.24 v(xcolumn.xpixel30.store)=1.24 v(xcolumn.xpixel31.store)=1.24
+.ic v(wline)=1.24
 
-* reltol=3e-3 and the 100 ns step moved the total by 0.3% against the defaults, over a 3 us window
-.options klu bypass=1 reltol=3e-3
+* KLU alone, because device bypass or a loose reltol lets a flip-flop of the sequencer latch a
+* wrong count
+.options klu
 
 .control
 set num_threads=1
-save avdd vccd i(vdd) i(vsequencer)
-tran 10n 32.3u 0 100n uic
+save avdd vccd i(vdd) i(vsequencer) select0 select1 autozero writeback restore amplify
+tran 10n 37u 0 100n uic
 let clock = 1/4.096e6
-let from = 1e-6 - clock/4
-let to = from + 128*clock
 let column = -v(avdd)*i(vdd)
 let sequencer = -v(vccd)*i(vsequencer)
-meas tran column_w avg column from=$&from to=$&to
-meas tran sequencer_w avg sequencer from=$&from to=$&to
-let column_uw = 1e6*column_w
-let sequencer_uw = 1e6*sequencer_w
+
+* slot length and select widths from the counter, and the clocks that each phase is on
+meas tran first_select when v(select0)=0.9 rise=1
+meas tran first_release when v(select0)=0.9 fall=1
+meas tran second_select when v(select1)=0.9 rise=1
+meas tran second_release when v(select1)=0.9 fall=1
+let count_error = abs((second_select - first_select)/clock - 64)
+let count_error = max(count_error, abs((first_release - first_select)/clock - 61))
+let count_error = max(count_error, abs((second_release - second_select)/clock - 61))
+let phase_error = 0
+let autozero_on = v(autozero) gt 0.9
+let writeback_on = v(writeback) gt 0.9
+let restore_on = v(restore) gt 0.9
+let amplify_on = v(amplify) gt 0.9
+let slot = 0
+while slot lt 2
+  let from = 5e-6 - clock/2 + slot*64*clock
+  let to = from + 64*clock
+  meas tran autozero_time integ autozero_on from=$&from to=$&to
+  meas tran writeback_time integ writeback_on from=$&from to=$&to
+  meas tran restore_time integ restore_on from=$&from to=$&to
+  meas tran amplify_time integ amplify_on from=$&from to=$&to
+  let phase_error = max(phase_error, abs(autozero_time/clock - 8))
+  let phase_error = max(phase_error, abs(writeback_time/clock - 15))
+  let phase_error = max(phase_error, abs(restore_time/clock - 1))
+  let phase_error = max(phase_error, abs(amplify_time/clock - 28))
+  let slot = slot + 1
+end
+
+* two whole row slots
+let from = 5e-6 - clock/4
+let middle = from + 64*clock
+let to = middle + 64*clock
+meas tran first_column_w avg column from=$&from to=$&middle
+meas tran second_column_w avg column from=$&middle to=$&to
+meas tran first_sequencer_w avg sequencer from=$&from to=$&middle
+meas tran second_sequencer_w avg sequencer from=$&middle to=$&to
+let first_slot_uw = 1e6*(first_column_w + first_sequencer_w)
+let second_slot_uw = 1e6*(second_column_w + second_sequencer_w)
+let column_uw = 1e6*(first_column_w + second_column_w)/2
+let sequencer_uw = 1e6*(first_sequencer_w + second_sequencer_w)/2
 let power_uw = column_uw + sequencer_uw
-echo "column_uw = $&column_uw"
-echo "sequencer_uw = $&sequencer_uw"
-echo "power_uw = $&power_uw"
+let count_error_clocks = count_error
+let phase_error_clocks = phase_error
+print count_error_clocks phase_error_clocks first_slot_uw second_slot_uw column_uw sequencer_uw
+
+* The power is printed only while the sequencer counts 64-clock slots, so that a miscounting
+* sequencer cannot stand in for the column's activity.
+if count_error lt 0.1
+  print power_uw
+else
+  echo "sequencer slots off 64 clocks by $&count_error clocks"
+end
 .endc
 .end

@@ -4,6 +4,11 @@
 .param clock = {1/4.096e6}
 .param slot = {64*clock}
 
+* The default reltol leaves up to 0.2 mV, input-referred, of timestep noise in a held output, which
+* a slope over 1 to 4 mV turns into several percent of gain. At 1e-5 the gain moves by under 0.01%
+* against 1e-6.
+.options reltol=1e-5
+
 vdd avdd 0 {vdd}
 vrst vrst 0 1.25
 vref_source vref_source 0 0.5
@@ -27,11 +32,15 @@ xinvwriteback writeback_bar 0 0 avdd avdd writeback sky130_fd_sc_hd__inv_1
 xinvrestore restore_bar 0 0 avdd avdd restore sky130_fd_sc_hd__inv_1
 xinvamplify amplify_bar 0 0 avdd avdd amplify sky130_fd_sc_hd__inv_1
 
+* levels at reset
+* every phase is off at the operating point, so these nodes hang on leakage alone
+.ic v(sum)=0.5 v(cf)=0.8 v(inp)=0.5 v(inn)=0.5 v(xpixel.store)=1.0
+
 * pixel, photodiode node held by the bench
 rpd pd_source pd 10k
 cpd pd 0 788f
 vrst_n rst_n 0 {vdd}
-xpixel pd lineout1 lineout2 wline rst_n select write write_n vrst avdd 0 jamdel_pixel
+xpixel pd lineout1 lineout2 wline rst_n select write write_n vrst avdd 0 avdd jamdel_pixel
 
 * column blocks
 xbias iref lineout1 lineout2 ibias avdd 0 jamdel_bias

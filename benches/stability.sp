@@ -16,53 +16,64 @@ vopen vopen 0 0.3
 * each loop is broken by a series voltage probe (vprobe*, forward side first) with a shunt current
 * probe beside it, and the loop gain is combined from the two runs (Tian). A probe's dc value
 * sets the output level where the loop has no dc feedback of its own.
-* the autozero and amplify loops join their nodes directly, and the write-back loops run through the switch cell
+* every loop runs through the switch cell, as in the column
 
 * autozero, unity gain on vref into 2 pF
 * the copies at higher output levels read the open-loop dc gain, with the output moved by the probe
 iref_az1 avdd iref_az1 1u
 vlineout_az1 lineout_az1 0 0.4
 xbias_az1 iref_az1 lineout_az1 lineout_az1 ibias_az1 avdd 0 jamdel_bias
-xamp_az1 vref inn_az1 out_az1 lineout_az1 inn_az1 vout_ref ibias_az1 avdd 0 jamdel_amplifier
-vprobe_az1 inn_az1 out_az1 dc 0.00 ac 1
-iprobe_az1 0 inn_az1 dc 0 ac 0
+xamp_az1 inp_az1 inn_az1 out_az1 lineout_az1 sum_az1 cf_az1 ibias_az1 avdd 0 jamdel_amplifier
+xswitches_az1 avdd 0 0 0 inp_az1 inn_az1 forward_az1 sum_az1 cf_az1 wline_az1 lineout_az1 lineout_az1 vref vout_ref avdd 0 jamdel_switches
+vprobe_az1 forward_az1 out_az1 dc 0.00 ac 1
+iprobe_az1 0 forward_az1 dc 0 ac 0
 cload_az1 out_az1 0 2p
+cwline_az1 wline_az1 0 240f
 
 iref_az2 avdd iref_az2 1u
 vlineout_az2 lineout_az2 0 0.4
 xbias_az2 iref_az2 lineout_az2 lineout_az2 ibias_az2 avdd 0 jamdel_bias
-xamp_az2 vref inn_az2 out_az2 lineout_az2 inn_az2 vout_ref ibias_az2 avdd 0 jamdel_amplifier
-vprobe_az2 inn_az2 out_az2 dc -0.30 ac 1
-iprobe_az2 0 inn_az2 dc 0 ac 0
+xamp_az2 inp_az2 inn_az2 out_az2 lineout_az2 sum_az2 cf_az2 ibias_az2 avdd 0 jamdel_amplifier
+xswitches_az2 avdd 0 0 0 inp_az2 inn_az2 forward_az2 sum_az2 cf_az2 wline_az2 lineout_az2 lineout_az2 vref vout_ref avdd 0 jamdel_switches
+vprobe_az2 forward_az2 out_az2 dc -0.30 ac 1
+iprobe_az2 0 forward_az2 dc 0 ac 0
 cload_az2 out_az2 0 2p
+cwline_az2 wline_az2 0 240f
 
 iref_az3 avdd iref_az3 1u
 vlineout_az3 lineout_az3 0 0.4
 xbias_az3 iref_az3 lineout_az3 lineout_az3 ibias_az3 avdd 0 jamdel_bias
-xamp_az3 vref inn_az3 out_az3 lineout_az3 inn_az3 vout_ref ibias_az3 avdd 0 jamdel_amplifier
-vprobe_az3 inn_az3 out_az3 dc -0.60 ac 1
-iprobe_az3 0 inn_az3 dc 0 ac 0
+xamp_az3 inp_az3 inn_az3 out_az3 lineout_az3 sum_az3 cf_az3 ibias_az3 avdd 0 jamdel_amplifier
+xswitches_az3 avdd 0 0 0 inp_az3 inn_az3 forward_az3 sum_az3 cf_az3 wline_az3 lineout_az3 lineout_az3 vref vout_ref avdd 0 jamdel_switches
+vprobe_az3 forward_az3 out_az3 dc -0.60 ac 1
+iprobe_az3 0 forward_az3 dc 0 ac 0
 cload_az3 out_az3 0 2p
+cwline_az3 wline_az3 0 240f
 
 iref_az4 avdd iref_az4 1u
 vlineout_az4 lineout_az4 0 0.4
 xbias_az4 iref_az4 lineout_az4 lineout_az4 ibias_az4 avdd 0 jamdel_bias
-xamp_az4 vref inn_az4 out_az4 lineout_az4 inn_az4 vout_ref ibias_az4 avdd 0 jamdel_amplifier
-vprobe_az4 inn_az4 out_az4 dc -0.78 ac 1
-iprobe_az4 0 inn_az4 dc 0 ac 0
+xamp_az4 inp_az4 inn_az4 out_az4 lineout_az4 sum_az4 cf_az4 ibias_az4 avdd 0 jamdel_amplifier
+xswitches_az4 avdd 0 0 0 inp_az4 inn_az4 forward_az4 sum_az4 cf_az4 wline_az4 lineout_az4 lineout_az4 vref vout_ref avdd 0 jamdel_switches
+vprobe_az4 forward_az4 out_az4 dc -0.78 ac 1
+iprobe_az4 0 forward_az4 dc 0 ac 0
 cload_az4 out_az4 0 2p
+cwline_az4 wline_az4 0 240f
 
-* amplify, gain 8 with cf on out
-* the open autozero switch is the only dc path to sum, so its gate is held just below threshold
-* to outweigh junction leakage. The probe's -0.3 V then puts out at vout_ref with sum at vref.
+* amplify, gain 8 with cf on out through the feedback switch
+* the open autozero switch is the only dc path to sum, so a bench device from sum to cf, its gate
+* held just below threshold, outweighs junction leakage. The probe's -0.3 V then puts out at
+* vout_ref with sum at vref.
 iref_amp avdd iref_amp 1u
 vlineout_amp lineout_amp 0 0.4
 xbias_amp iref_amp lineout_amp lineout_amp ibias_amp avdd 0 jamdel_bias
-xamp_amp vref sum_amp out_amp lineout_amp sum_amp cf_amp ibias_amp avdd 0 jamdel_amplifier
+xamp_amp inp_amp inn_amp out_amp lineout_amp sum_amp cf_amp ibias_amp avdd 0 jamdel_amplifier
+xswitches_amp 0 0 0 avdd inp_amp inn_amp forward_amp sum_amp cf_amp wline_amp lineout_amp lineout_amp vref vout_ref avdd 0 jamdel_switches
 xopen_amp sum_amp vleak cf_amp 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-vprobe_amp cf_amp out_amp dc -0.3 ac 1
-iprobe_amp 0 cf_amp dc 0 ac 0
+vprobe_amp forward_amp out_amp dc -0.3 ac 1
+iprobe_amp 0 forward_amp dc 0 ac 0
 cload_amp out_amp 0 2p
+cwline_amp wline_amp 0 240f
 
 * write-back, store near 0.9 V
 * pd is held by a bench source, and the store settles about one follower mismatch from it
@@ -80,8 +91,8 @@ iprobe_wb1 0 forward_wb1 dc 0 ac 0
 cload_wb1 forward_wb1 0 2p
 cline1_wb1 lineout1_wb1 0 100f
 cline2_wb1 lineout2_wb1 0 100f
-cwline_wb1 wline_wb1 0 180f
-xpixel_wb1 pd_wb1 lineout1_wb1 lineout2_wb1 wline_wb1 avdd avdd avdd 0 vrst avdd 0 jamdel_pixel
+cwline_wb1 wline_wb1 0 240f
+xpixel_wb1 pd_wb1 lineout1_wb1 lineout2_wb1 wline_wb1 avdd avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
 
 * write-back, store near 1.25 V
 * pd is held by a bench source, and the store settles about one follower mismatch from it
@@ -98,14 +109,14 @@ iprobe_wb2 0 forward_wb2 dc 0 ac 0
 cload_wb2 forward_wb2 0 2p
 cline1_wb2 lineout1_wb2 0 100f
 cline2_wb2 lineout2_wb2 0 100f
-cwline_wb2 wline_wb2 0 180f
-xpixel_wb2 pd_wb2 lineout1_wb2 lineout2_wb2 wline_wb2 avdd avdd avdd 0 vrst avdd 0 jamdel_pixel
+cwline_wb2 wline_wb2 0 240f
+xpixel_wb2 pd_wb2 lineout1_wb2 lineout2_wb2 wline_wb2 avdd avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
 
 * write gate on its own, store at 0.9 V
 iref_gate avdd iref_gate 1u
 xbias_gate iref_gate lineout1_gate lineout2_gate ibias_gate avdd 0 jamdel_bias
 vwline_gate wline_gate 0 dc 0.9 ac 1
-xpixel_gate pd_gate lineout1_gate lineout2_gate wline_gate 0 avdd avdd 0 vrst avdd 0 jamdel_pixel
+xpixel_gate pd_gate lineout1_gate lineout2_gate wline_gate 0 avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
 vibias_gate ibias_gate 0 1.0
 
 .control
@@ -122,11 +133,11 @@ print store_low_v store_high_v wline_low_v wline_high_v amp_out_v
 
 * voltage injection
 ac dec 20 10 1g
-let tv_az1 = -v(out_az1)/v(inn_az1)
-let tv_az2 = -v(out_az2)/v(inn_az2)
-let tv_az3 = -v(out_az3)/v(inn_az3)
-let tv_az4 = -v(out_az4)/v(inn_az4)
-let tv_amp = -v(out_amp)/v(cf_amp)
+let tv_az1 = -v(out_az1)/v(forward_az1)
+let tv_az2 = -v(out_az2)/v(forward_az2)
+let tv_az3 = -v(out_az3)/v(forward_az3)
+let tv_az4 = -v(out_az4)/v(forward_az4)
+let tv_amp = -v(out_amp)/v(forward_amp)
 let tv_wb1 = -v(out_wb1)/v(forward_wb1)
 let tv_wb2 = -v(out_wb2)/v(forward_wb2)
 
