@@ -77,3 +77,48 @@ The column architecture was reviewed before any circuit was designed, by reviewe
      - medium
      - The ripple measurement takes the worst error over the whole hold window, which spans several ripple periods, at each of the four phases.
      - supply_ripple row; the ripple measurement's tests
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review, with its netlists, its benches and a clean-clone sign-off run. The findings below were shown on that design and fixed here. Finding 18 changed only the locked limits, which now hold the sequencer rows at tt alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The noise estimate left out the pixel followers, select switches, line sinks and bias chain, which sample their noise at two writes one frame apart, so their flicker noise does not cancel.
+     - medium
+     - The noise bench holds each phase as a dc configuration, reads every device's .noise density and combines the two writes, the autozero, restore and read samples with the weight of their spacing, with kT/C terms from capacitances measured at each corner. It prints each term and says that the figure is an estimate. The estimate is 359 to 417 uV rms, so the stretch row is printed as missed. The write-back loop's 12 MHz bandwidth sets most of it, and a side run with that loop near 1 MHz gave 280 uV at tt.
+     - noise row, with its terms printed
+   * - 15
+     - The stability bench closed the autozero and amplify loops without the switch cell. In autozero the unity switch drives about 1 pF at the summing node, which adds lag at the autozero crossover, so the printed 72 to 75 degrees overstated the margin.
+     - medium
+     - Every loop of the stability bench now runs through the switch cell, as in the column. The amplifier margin read 69.8 to 71.4 degrees on the schematic amplifier and reads 65.9 to 69.7 degrees on the extracted one at the crossings.
+     - amplifier_phase_margin row
+   * - 16
+     - The ripple error was run at 1 MHz alone, with 1.8 times of margin, and nothing said where it came from.
+     - medium
+     - `make ripple-sweep` runs 0.5 to 3 MHz at four phases and `make ripple-paths` puts the ripple on one block's supply at a time. The pixels carried 0.45 of 0.53 mV, through the storage follower's drain and the write gate's n-wells. The pixel wells now hang on a filtered node, and the row reads 0.36 to 0.37 mV.
+     - supply_ripple row; both tables in the supply ripple document, with their runs
+   * - 17
+     - The power bench averaged from a supply ramp, and its first slot drew 3% more than the second.
+     - low
+     - The transistor sequencer had miscounted with 1 ns clock edges, bypass and a loose reltol, and each first read saw a store far from its pixel level. The clock now has 20 ns edges squared by kit inverters, the solver runs without bypass, the column settles for 5 us with the clock stopped, and the stores start near the level that they are written. The bench prints two whole slots (109.76 and 109.87 uW at tt) and prints power only while the sequencer keeps 64-clock slots.
+     - power row
+   * - 20
+     - Faults rerun their rows at every corner after every other check, and the analog configuration is a second run, so CI could pass 30 minutes.
+     - medium
+     - The circuit fault is caught by the gain row and the layout fault by LVS, both short. KLU cut the column benches by a fifth without moving their figures. The stage times are recorded with each CI run.
+     - CI time
+   * - 21
+     - Kind models has no lvs check, so a layout fault listed there cannot be caught, and a pair drawn side by side moves no figure.
+     - medium
+     - The layout fault leaves one C_in unit's top plate off the summing node and is listed in the amplifier's analog configuration, where LVS catches it.
+     - fault_layout in signoff/jamdel_amplifier.toml

@@ -49,3 +49,55 @@ Column benches too slow
 -----------------------
 
 The first step bench took 5 minutes for 120 us. ngspice limits the step to the print step when no maximum is given, so the 10 ns print step held every step to 10 ns, and the clock's 1 ns edges forced four breakpoints in every period. A 100 ns print step and a clock with 40 ns edges bring the step bench to under 2 minutes with the same error within 5 uV. A clock generated on the event side was three times faster again, but ngspice rejected analog steps that the Icarus image had already passed, and the shim reported time reversal errors, which void a run.
+
+Gain bench limited by timestep noise
+------------------------------------
+
+With the extracted amplifier, one of 30 mismatch samples of the gain bench read 8.50 against 8.24, and another in an earlier draw read 7.83 while the rest lay between 7.94 and 8.04. Rerun at reltol=1e-4, the first sample read 7.95. The held output of each slot carried up to 0.2 mV, input-referred, of timestep noise from the charge that the switches and the write gate inject, and the least-squares slope over steps of 1 to 4 mV turned that into several percent of gain. The nominal gain at tt read 8.04 at reltol=1e-4, 7.954 at 1e-5 and 7.955 at 1e-6. The slot fixture of the gain and settle benches now sets reltol=1e-5, which costs about 30 s a run, and the 30 samples then lie between 7.887 and 7.974 (`signoff sim signoff/jamdel.toml gain --corner tt`, 22 December 2026, extracted amplifier).
+
+Operating point with nodes that float in reset
+----------------------------------------------
+
+The sequencer holds every phase off in reset, so at the operating point the summing node, the feedback plate, both amplifier inputs and all 32 stores are held only by junction leakage, against a gmin of 1e-15 S. Of six offset samples at tt on the previous column, three failed dynamic gmin stepping and one reached its operating point only by ngspice's transient fallback. The column fixture and the slot fixture now give these nodes starting levels by .ic (summing node and inputs at vref, feedback plate at vout_ref, stores at 1.05 V), which hold only for the operating point. The first autozero and write-back of each row set them, before any frame that a bench measures. The same six samples, on the column with the extracted amplifier, then reached their operating point by dynamic gmin stepping alone (`signoff sim signoff/jamdel.toml offset --corner tt --samples 6`, 22 December 2026). The levels are a bench fixture and not part of the column.
+
+Where the column benches spend their time
+-----------------------------------------
+
+The step bench at tt takes about 7,400 time points and 21,500 Newton iterations for 120 us. In clocks where no row line moves it still takes about seven time points a clock, because the bench clock's ramps put two breakpoints in every clock and ngspice restarts each step after a breakpoint at a tenth of the next interval. About three quarters of the run is device evaluation and the rest is the sparse solver. KLU, now selected in the column fixture, gives the same step error to seven digits and cut the run from 110 to 89 s beside other runs; the frame bench gives the same error (0.0599 mV at tt). Device bypass cut another quarter but moved the step error from 0.05 to 0.44 mV, so it is not used. Two clock shapes with one breakpoint a clock were tried and dropped. A triangle whose mid-supply crossing falls between breakpoints is seen up to 46 ns late, which moved the step error to 1.5 mV. A bridge with its two thresholds near the corners of the triangle gives an unknown level between them, because XSPICE's analog-to-digital bridge has no hysteresis, and the sequencer stopped.
+
+Store leakage through the write pfet at the low supply
+------------------------------------------------------
+
+At the crossings, the droop bench read 8.3 mV at ff and 28.5 mV at fs, both at 1.62 V and 70 C, against 2 mV. With its gate on write_n at avdd, the 4/0.35 lvt write pfet had only 0.34 V of reverse gate drive from a store or write line at 1.28 V, and the kit's fs corner lowers its threshold by 155 mV. A 0 V probe on every device at the store put 94 pA through that pfet whenever the store and the write line differed, and nothing through the follower's gate or the capacitor. The low store rose only while the bench's repeating write line stood at 1.28 V. The pfet is now 8/0.5, which leaks 3.5 pA there and keeps the gate under 6.5 kOhm at ss_cold, and the droop bench reads 1.17 mV at fs and 0.39 mV at ff (`signoff sim records/crossings.toml droop`, 22 December 2026).
+
+A longer pfet couples more supply ripple into the store, through its body effect on the avdd n-well. A 20/1 device leaked under 1 pA but raised the ripple error at ff_hot from 0.56 to 1.72 mV, and the 8/0.5 device alone gave 0.80 mV. The filtered pixel well below removes that path.
+
+Pfet dummy on before the gate opened
+------------------------------------
+
+With the larger write pfet, write fell before write_n had risen through its gate, so the pfet dummy on write turned on while the gate still conducted and took its charge from the write line. The high store then rose by up to 30 mV in the droop bench with a 20/1 pfet. A local inverter on write_n now drives the dummy, which cut the droop at fs from 1.26 to 1.17 mV.
+
+Supply ripple through the pixel wells
+-------------------------------------
+
+The path breakdown of the ripple error (`make ripple-paths`, recorded in the supply ripple document) put 0.446 of the 0.534 mV at 1 MHz on the pixels' supply. Half of it reached lineout2 through the drain of the storage follower and half through the n-well junctions and body effect of the write gate's pfets on the store, and the frequency sweep found 0.86 mV at 2.5 MHz. The pixels' pfet wells now hang on avdd through 1 MOhm of res_high_po and 2 pF of MIM in the column, a pole near 80 kHz, and draw only junction leakage. The supply_ripple row read 0.53 to 0.55 mV before and reads 0.36 mV at tt and 0.37 mV at ff_hot with the final pixel (`signoff sim records/crossings.toml ripple --corner tt,ff_hot`, 22 December 2026). A longer storage follower did not help (4/1 and 8/2 still pass 0.9% and 0.66% of the drain's ripple), so the drain path remains.
+
+Amplifier layout
+----------------
+
+These were met while the amplifier was drawn, each shown by the analog sign-off run or `signoff extract`:
+
+- In the first floorplan the metal2 buses of the PMOS and NMOS columns reached the same vertical channel lines, which shorted fold1, vcp and vbn, and LVS failed. Each column now has its own channel lines, and a net that both use is joined on metal4 above the rows.
+- The ring of dummy capacitors was left unconnected by an ordering error in the script, and LVS still passed, because shorted dummies are dropped. Only a metal3 minimum-area error in DRC showed it. The avss connection is now drawn before the channel lines.
+- The input pair's end dummies were first tied to avdd, which would forward-bias them into the pair's own n-well on the tail. They are tied to tail.
+- In the amplifier gain bench, resetting only the summing node let the open-loop amplifier drive out to a rail, so C_f held the wrong charge at release and the gain read 8.14 while drifting. A second bench switch holds out on vout_ref during the reset.
+
+Transistor sequencer miscounted in the power bench
+--------------------------------------------------
+
+The power bench's first slot drew 3% more than its second. With a 1 ns clock from a long pulse train, ngspice 45 at some edges stepped 4 ns across the corner at the end of the rise, and with bypass=1 and reltol=3e-3 flip-flops of the mapped sequencer latched wrong counts, so slots ran 48 to 51 clocks. The stores also started at 1.05 V and fell towards the write line's park level during the supply ramp, so the first read of each row drove out to a rail. The clock now has 20 ns edges squared by two kit inverters, the bench runs KLU without bypass at the default reltol, the column starts at full supply with its stores and write line at 1.24 V and settles for 5 us with the clock stopped, and the bench prints power only while every slot is 64 clocks long. Two successive slots read 109.76 and 109.87 uW (`signoff sim signoff/jamdel.toml power --corner tt`, 22 December 2026).
+
+Noise estimate above the stretch row
+------------------------------------
+
+With every term counted, the noise estimate reads 359 to 417 uV rms at the four corners against the 300 uV stretch row. The write-back loop integrates the white noise of the line sinks, the followers and the amplifier up to its 12 MHz closed-loop bandwidth at each of two uncorrelated writes, which gives about 285 uV at tt, and autozero samples the amplifier and the bias reference over the amplifier's unity-gain bandwidth. Follower flicker noise is only about 19 uV each, and followers with four times the gate area gave 379 uV against 382 uV. Side runs at tt with 8 pF and 20 pF on out during write-back (3.1 and 1.1 MHz of loop bandwidth) gave 301 and 280 uV. The cells were not changed, because a slower write-back loop must first be shown to settle in its 3.4 us, and the stretch row is printed as missed with its terms.
