@@ -28,36 +28,45 @@ The difference output is vout_ref - out, which is +8 times the change of lineout
 
 ## Results
 
-Schematic figures, with estimated wire loads and junction areas. No block is drawn yet, so no figure comes from an extracted layout.
+From `make check` in a clean clone of the commit that added the crossings, on 22 December 2026, 8 cores, read from each configuration's report.json. Every row of the column is simulated with the extracted amplifier (`signoff run signoff/jamdel.toml` extracts it from the drawn layout) and the other blocks as schematics with estimated wire loads. The amplifier's own gain row is simulated on its extracted layout alone. Figures span tt, ss_cold, ss_hot and ff_hot unless the row names one corner. The ranges marked * come from `signoff sim signoff/jamdel.toml` runs of the same circuits on the same day (`gain --corner tt --samples 30`, `step --corner tt --samples 10`, `droop --at vdd=1.62 --at temp=70`).
 
-| Parameter | Limit | Worst | Corner | Best or note |
-|---|---|---|---|---|
-| Difference error, 1% step at 568 pA (step) | at most 1 mV | 0.113 mV | ff_hot | 0.016 mV at ss_cold |
-| Difference error, rows 0 and 31, steps of both signs (function) | at most 1 mV | 0.112 mV | ff_hot | 0.017 mV at ss_cold |
-| Difference error, 32 rows at 2000 frames/s (frame) | at most 1 mV | 0.060 mV | tt only |  |
-| Gain, slope over 1 to 4 mV | 7.76 to 8.24 | 7.957 | ff_hot | 7.995 at tt |
-| Settling to 0.2% into 2 pF | at most 2 us | 1.06 us | ff_hot | 0.80 us at ss_cold |
-| Settling to 0.2% (stretch) | at most 1 us | 1.06 us, missed | ff_hot | met at tt, ss_cold, ss_hot |
-| Stored-frame droop over 500 us at 70 C | at most 2 mV | 0.204 mV | ff_hot | 0.184 mV at tt |
-| Difference error, 20 mV 1 MHz supply ripple | at most 1 mV | 0.547 mV | ff_hot | 0.527 mV |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 0.048 mV | tt | mean 0.06 mV |
-| Power, sequencer included | at most 350 uW | 104.6 uW | tt only | sequencer 3.7 uW |
-| Noise estimate, input-referred (stretch) | at most 300 uV rms | 202 uV rms | ff_hot | 178 uV rms at ss_cold |
-| Amplifier phase margin, autozero and gain 8 | at least 60 deg | 72.3 deg | ff_hot |  |
-| Write-back loop phase margin | at least 45 deg | 51.9 deg | ss_cold | 60.2 deg at ff_hot |
-| Step error plus 500 us droop at 70 C (project row) | at most 1 mV | 0.317 mV | worst of each over the corners |  |
+| Row | Limit | Figure | Corners | Source | Met |
+|---|---|---|---|---|---|
+| function, rows 0 and 31, steps of both signs | at most 1 mV | 0.046 to 0.135 mV | four | extracted amplifier | yes |
+| frame, 32 rows at 2000 frames/s | at most 1 mV | 0.097 mV | tt | extracted amplifier | yes |
+| step, 1% at 568 pA | at most 1 mV | 0.042 to 0.134 mV | four | extracted amplifier | yes |
+| step_mismatch, 10 samples | at most 1 mV each | 0.013 to 0.171 mV * | tt | extracted amplifier | yes |
+| gain, slope over 1 to 4 mV | 7.76 to 8.24 | 7.956 to 7.971 | four | extracted amplifier | yes |
+| gain_mismatch, 30 samples | 7.76 to 8.24 each | 7.913 to 7.962 * | tt | extracted amplifier | yes |
+| settling to 0.2% into 2 pF | at most 2 us | 0.829 to 1.095 us | four | extracted amplifier | yes |
+| settling_fast (stretch) | at most 1 us | 1.095 us at ff_hot | four | extracted amplifier | missed at ff_hot |
+| droop over 500 us at 70 C | at most 2 mV | 0.103 to 0.132 mV | four | extracted amplifier | yes |
+| droop_low_supply, at 1.62 V and 70 C | at most 2 mV | 0.103 to 0.389 mV * | four | extracted amplifier | yes |
+| supply_ripple, 20 mV at 1 MHz | at most 1 mV | 0.358 to 0.372 mV | four | extracted amplifier | yes |
+| offset sigma, 30 samples | at most 4 mV | 0.047 mV | tt | extracted amplifier | yes |
+| power, sequencer included | at most 350 uW | 109.8 uW | tt | transistor sequencer, extracted amplifier | yes |
+| noise (stretch), estimate | at most 300 uV rms | 359 to 417 uV rms | four | extracted amplifier | missed |
+| amplifier_phase_margin | at least 60 deg | 67.5 to 68.6 deg | four | extracted amplifier | yes |
+| writeback_phase_margin | at least 45 deg | 48.2 to 56.8 deg | four | extracted amplifier | yes |
+| sequencer_timing | 0 | 0 | tt | RTL in Icarus | yes |
+| goal step_with_droop_mv | at most 1 mV | 0.265 mV | worst of each | extracted amplifier | yes |
+| amplifier gain, alone | 7.76 to 8.24 | 7.951 to 7.961 | four | extracted layout | yes |
 
-From `signoff run signoff/jamdel.toml`, run by `make check` on 21 December 2026 on the circuits of the first commit, at tt, ss_cold, ss_hot and ff_hot. The run ended SIGNOFF OPEN: the model, the sequencer's model bench and its flow rows are not built yet and stand in signoff/pending. The whole CI run (.ci/run on a clean clone) took 35 minutes on 8 cores, set by the 1.5 ms full-rate frame bench, which runs for nearly all of it.
+`signoff run signoff/jamdel_amplifier.toml` ended SIGNOFF PASS, with Magic and KLayout DRC, LVS and extraction clean. `signoff run signoff/jamdel.toml` ended SIGNOFF OPEN: model_agreement and the sequencer's bench, setup, hold and routing rows stand in signoff/pending, because the column model and the sequencer's flow script are not built. The planted faults (write-back switch phase, one C_in unit's top plate left off the summing node) were both caught. The whole CI run took 34 minutes, over the 30-minute aim; the 1.5 ms frame bench runs for nearly all of it (how its time is spent is in the design failures document).
+
+![amplifier layout](doc/amplifier_layout.png)
+
+The drawn amplifier covers 13,671 um²: the input pair as a common-centroid quad in its own n-well, the tail, mirror, folding and cascode rows interdigitated with end dummies, and the 5 x 5 array of 100 fF MIM units with C_f at the centre, the 8 C_in units around it and 16 dummies as the ring. The picture is drawn from build/layout/jamdel_amplifier.gds by `make layout-plot`.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| jamdel_pixel | cells/jamdel_pixel.spice | reset pfet_01v8, two nfet_01v8_lvt followers with wide lvt select switches, 788 fF cap_mim_m3_1 store, lvt write gate with half-size dummies |
+| jamdel_pixel | cells/jamdel_pixel.spice | reset pfet_01v8, two nfet_01v8_lvt followers with wide lvt select switches, 788 fF cap_mim_m3_1 store, lvt write gate (1.5/0.15 nfet, 8/0.5 pfet) with half-size dummies, pfet wells on a port of their own |
 | jamdel_bias | cells/jamdel_bias.spice | wide-swing cascoded mirrors from the 1 uA reference, the two 3 uA line sinks, the amplifier's bias current |
-| jamdel_amplifier | cells/jamdel_amplifier.spice | PMOS-input folded-cascode OTA (input pair in its own n-well), C_in of 8 units, C_f of 1 unit, 16 dummy units |
+| jamdel_amplifier | cells/jamdel_amplifier.spice, layout/jamdel_amplifier.tcl | PMOS-input folded-cascode OTA (input pair in its own n-well), C_in of 8 units, C_f of 1 unit, 16 dummy units; drawn in Magic |
 | jamdel_switches | cells/jamdel_switches.spice | autozero, write-back, restore and amplify switches, write-line park switch, local phase inverters on avdd |
-| jamdel_column | cells/jamdel_column.spice | 32 pixels, bias, switches and amplifier, with estimated wire loads |
+| jamdel_column | cells/jamdel_column.spice | 32 pixels, bias, switches and amplifier, the pixel-well filter (1 MOhm, 2 pF), estimated line loads |
 | jamdel_sequencer | rtl/jamdel_sequencer.sv | row and phase sequencer, 64 clocks a row at 4.096 MHz, programmable row window and frame length |
 
 ## Use
@@ -67,11 +76,16 @@ From `signoff run signoff/jamdel.toml`, run by `make check` on 21 December 2026 
 The PDK is read from `$PDK_ROOT` (sky130A). ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Tcl 8.6 and GNU make are needed.
 
 ```
-make typical    # builds the sequencer and runs the whole-column benches at tt, printing their figures
-make check      # builds everything, runs the measurement and sequencer tests, then signoff run on signoff/jamdel.toml
+make typical       # builds the sequencer and the layout, runs the whole-column benches at tt
+make check         # builds everything, runs the tests, then signoff run on both configurations
+make layout        # draws the amplifier in Magic into build/layout/jamdel_amplifier.gds
+make layout-plot   # redraws doc/amplifier_layout.png from that GDS with KLayout's Python module
+make crossings     # each block's shortest bench at the nine crossings, outside CI
+make ripple-sweep  # ripple error from 0.5 to 3 MHz at four phases, at tt, outside CI
+make ripple-paths  # ripple error with the ripple on one block's supply at a time, at tt, outside CI
 ```
 
-The CI script .ci/run calls `make check`.
+The CI script .ci/run calls `make check`. `make layout` needs Magic and the kit's Magic set-up, `make layout-plot` needs `$PYTHON_EXE` with the klayout module, and the sign-off run uses Magic, Netgen and KLayout for the drawn amplifier. The last three targets take 10 to 35 minutes each on a few cores, and their results are recorded in the crossings and supply ripple documents.
 
 ## Documents
 
@@ -79,4 +93,6 @@ The CI script .ci/run calls `make check`.
 |---|---|
 | doc/design_review.rst | findings of the plan's review, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met so far, their causes and fixes |
+| doc/crossings.rst | the crossings outside the locked corners and the figures of each block there |
+| doc/ripple.rst | the ripple error against frequency and phase, and its breakdown by supply path |
 | meas/README.md | the raw-file measurements of droop, supply error and settling |
