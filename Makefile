@@ -12,6 +12,8 @@ include mk/meas.mk
 include mk/layout.mk
 include mk/ripple.mk
 include mk/crossings.mk
+include mk/plots.mk
+include mk/model.mk
 
 test: test-meas sequencer-test sequencer-hazards
 

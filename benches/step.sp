@@ -47,7 +47,7 @@ ipd31 pd31 0 5.68n
 
 .control
 set num_threads=1
-save v(out) v(vout_ref) v(lineout1) v(pd0)
+save v(out) v(vout_ref) v(lineout1) v(lineout2) v(pd0) v(autozero) v(writeback) v(restore) v(amplify)
 tran 100n 120u
 let clock = 1/4.096e6
 let frame = 214*clock
@@ -76,5 +76,15 @@ let pd_swing_mv = 1e3*(1.25 - pd_frame1)
 echo "error_mv = $&error_mv"
 echo "change_mv = $&change_mv"
 echo "pd_swing_mv = $&pd_swing_mv"
+
+* waveforms for the datasheet
+let out = v(out)
+let lineout1 = v(lineout1)
+let lineout2 = v(lineout2)
+let autozero = v(autozero)
+let writeback = v(writeback)
+let restore = v(restore)
+let amplify = v(amplify)
+write step.raw difference out lineout1 lineout2 autozero writeback restore amplify
 .endc
 .end

@@ -112,13 +112,43 @@ The landed first cut was read as a design review, with its netlists, its benches
      - low
      - The transistor sequencer had miscounted with 1 ns clock edges, bypass and a loose reltol, and each first read saw a store far from its pixel level. The clock now has 20 ns edges squared by kit inverters, the solver runs without bypass, the column settles for 5 us with the clock stopped, and the stores start near the level that they are written. The bench prints two whole slots (109.76 and 109.87 uW at tt) and prints power only while the sequencer keeps 64-clock slots.
      - power row
+
+Review of the plan for the drawn core, the model and the flow
+-------------------------------------------------------------
+
+The plan for drawing the amplifier, building the column model and running the sequencer through the stock flow was read against the specification, the locked limits and the landed project. Each finding was checked and the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The bench photodiode is a MIM capacitor, 789 fF at tt but 887 fF and 694 fF at the high and low capacitance corners, so a model that integrates on 788 fF is 12% off at three corners against a 3% row.
+     - high
+     - The model bench measures the photodiode node's capacitance and reset level at each corner from a pixel with its bench photodiode, and passes them to the model with the other parameters. It reads 790, 889, 889 and 697 fF at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/jamdel.toml model -j 4`, 22 December 2026).
+     - model_agreement row at every corner, 0.04 to 0.65%
    * - 20
      - Faults rerun their rows at every corner after every other check, and the analog configuration is a second run, so CI could pass 30 minutes.
      - medium
-     - The circuit fault is caught by the gain row and the layout fault by LVS, both short. KLU cut the column benches by a fifth without moving their figures. The stage times are recorded with each CI run.
+     - The write-back fault is caught by the gain row and the layout fault by LVS, both short. The model fault and the sequencer fault are caught by tt-only rows (model_gain and sequencer_bench). KLU cut the column benches by a fifth without moving their figures. The stage times are recorded with each CI run, and the whole run still takes 34 to 38 minutes, set by the frame bench (Design failures, section "Where the column benches spend their time").
      - CI time
    * - 21
      - Kind models has no lvs check, so a layout fault listed there cannot be caught, and a pair drawn side by side moves no figure.
      - medium
      - The layout fault leaves one C_in unit's top plate off the summing node and is listed in the amplifier's analog configuration, where LVS catches it.
      - fault_layout in signoff/jamdel_amplifier.toml
+   * - 22
+     - A command bench's netlist holds only the cells in its cell key, and the transistor step uses 128 kit inverters, so a model bench that lists the four blocks stops on an unknown subcircuit. The corners run at once, so a parameter file in the tree could be read by another corner.
+     - medium
+     - The model bench lists the four blocks and sky130_fd_sc_hd__inv_1 in its cell key, and writes its decks, logs and parameter file in its own run folder.
+     - model_agreement row
+   * - 23
+     - A circuit fault such as a lost C_in unit moves the transistors and the model's block parameters alike, so model_agreement still holds.
+     - medium
+     - The project row model_gain holds the amplifier gain that the model bench measures to 7.76 to 8.24 at tt. The planted feedback-gate fault gives 3.93 there while the model still agrees within 1.72% (`signoff sim signoff/jamdel.toml model --corner tt` on a patched copy, 22 December 2026).
+     - fault_circuit_model, tests/faults/feedback_gate_phase.patch

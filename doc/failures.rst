@@ -103,3 +103,8 @@ Noise estimate above the stretch row
 ------------------------------------
 
 With every term counted, the noise estimate reads 359 to 417 uV rms at the four corners against the 300 uV stretch row. The write-back loop integrates the white noise of the line sinks, the followers and the amplifier up to its 12 MHz closed-loop bandwidth at each of two uncorrelated writes, which gives about 285 uV at tt, and autozero samples the amplifier and the bias reference over the amplifier's unity-gain bandwidth. Follower flicker noise is only about 19 uV each, and followers with four times the gate area gave 379 uV against 382 uV. Side runs at tt with 8 pF and 20 pF on out during write-back (3.1 and 1.1 MHz of loop bandwidth) gave 301 and 280 uV. The cells were not changed, because a slower write-back loop must first be shown to settle in its 3.4 us, and the stretch row is printed as missed with its terms.
+
+Model offset taken at the wrong level
+-------------------------------------
+
+The first model bench measured the amplifier's gain and output offset with the slot fixture's photodiode level of 1.0 V, as the gain bench does, and fitted the followers from 0.85 to 1.25 V. The model then read 3.93% from the transistors at ff_hot (-28.00 against -26.94 mV) and 1.22% at tt, against 3%. At ff_hot the step bench reads the photodiode at 0.84 V, because the bench photodiode's capacitance falls to 697 fF there. The output offset moves with the stored level, from -0.04 mV at 1.0 V to -0.75 mV at 0.84 V at ff_hot, while the transistors moved lineout2 by only 0.2% less than lineout1 and the model overstated the lineout1 change by 1.1% through its follower fit. Most of the miss was the offset. The amplifier deck now starts from the brightest level of the specified photocurrents at the corner, computed from the measured capacitance, and the followers are fitted over the specified range of 325 to 568 pA. The model then agrees within 0.04 to 0.65% at the four corners (`signoff sim signoff/jamdel.toml model -j 4`, 22 December 2026).

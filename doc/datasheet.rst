@@ -1,0 +1,460 @@
+Jamdel temporal-difference pixel column
+=======================================
+
+Jamdel is one 32-row column of a temporal-difference image sensor on SKY130 at 1.8 V. Each pixel keeps its last frame on a 788 fF MIM storage node. A switched-capacitor amplifier outputs eight times the frame-to-frame change of the pixel signal into a 2 pF ADC input, at 2000 frames/s. The same amplifier writes the new frame back into the pixel through a loop closed around the storage follower, so the threshold difference of the pixel's two followers never enters the stored frame or the difference.
+
+Operation
+---------
+
+A row is read in a slot of 64 clocks at 4.096 MHz (15.625 us), and 32 slots make a 500 us frame. The sequencer selects the row and runs four amplifier phases in each slot:
+
+- During autozero the amplifier is in unity gain on vref. C_in (8 units of 100 fF) samples the old frame on lineout2, and C_f (one unit) is charged to vout_ref.
+- During write-back the summing node floats. The amplifier compares lineout1 (the photodiode follower) with lineout2 (the storage follower) and drives the write line until the two lines are equal. Write falls one clock before the phase ends, and the store keeps the new frame.
+- During restore the amplifier returns to unity gain on vref, so its inverting input gives back the charge that it took on at the lineout2 level.
+- During amplify the inverting input rejoins the summing node with C_f as feedback, and C_in sees lineout2 move from the old frame to the new one. The output settles and is held for the ADC.
+
+The photodiode is reset during amplify, when lineout1 is not used, and integrates from the end of its reset to the fall of write in the next frame (2038 clocks, 497.6 us, at full rate). The difference output is vout_ref - out, which is +8 times the change of lineout1 and is negative for more light. Every phase change is break-before-make, with a one-clock gap.
+
+.. image:: step_response.png
+
+The step response at tt through one slot, from the step bench's stimulus (row 0, 214-clock frames, a 1% step of ten times 568 pA). The output holds 0.8240 V, a difference of -24.0 mV, for a lineout1 change of -3.082 mV (`signoff sim signoff/jamdel.toml step --corner tt`, run by `make plots` on 22 December 2026). The curves in this datasheet are drawn by doc/plots.py from such runs.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - avdd, avss
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - vrst
+     - rail
+     - photodiode reset level, 1.25 V
+   * - vref
+     - rail
+     - amplifier reference during autozero, restore and amplify, 0.5 V
+   * - vout_ref
+     - rail
+     - output level for a zero difference and write-line park level, 0.8 V
+   * - iref
+     - input
+     - reference current into the bias block, 1 uA
+   * - pd[31:0]
+     - analog
+     - photodiode node of each row
+   * - rst_n[31:0], select[31:0], write[31:0], write_n[31:0]
+     - input
+     - row controls, CMOS levels on avdd
+   * - autozero, writeback, restore, amplify
+     - input
+     - amplifier phases, complements made in the switch cell
+   * - out
+     - output
+     - amplifier output into the 2 pF ADC input
+   * - lineout1, lineout2, wline
+     - analog
+     - column lines, brought out for test
+
+The row and phase inputs come from jamdel_sequencer through one kit inverter (sky130_fd_sc_hd__inv_1) for each line. The reset rail, the two references and the reference current are assumed clean.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - avdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - clock
+     -
+     - 4.096 MHz
+     -
+   * - frame rate, 32 rows
+     -
+     - 2000 frames/s
+     -
+   * - photocurrent
+     - 325 pA
+     -
+     - 568 pA
+   * - load on out
+     -
+     - 2 pF
+     -
+
+Phase timing
+------------
+
+Clocks count from the start of the row's slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - Time (us)
+     - Notes
+   * - select
+     - 0 to 60
+     - 0 to 14.9
+     - lines settle for 4 clocks
+   * - autozero
+     - 4 to 11
+     - 1.0 to 2.9
+     - C_in samples the old lineout2
+   * - write-back
+     - 13 to 27
+     - 3.2 to 6.8
+     - write and write_n from clock 13 to 26
+   * - restore
+     - 29
+     - 7.1 to 7.3
+     - unity gain on vref, summing node open
+   * - amplify
+     - 31 to 58
+     - 7.6 to 14.4
+     - held for the ADC from 9.6 us
+   * - photodiode reset
+     - 33 to 36
+     - 8.1 to 9.0
+     - during amplify
+
+The sequencer has a programmable row window (first_row, last_row, which may wrap from row 31 to row 0) and frame length (frame_clocks, 12 bits, where 0 means 4096 clocks). The configuration inputs must be held while the sequencer runs.
+
+Electrical characteristics
+--------------------------
+
+Worst and typical figures over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), with the resistor and capacitor corners following the transistors. Every transistor figure is simulated with the amplifier extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. Errors are input-referred. Unless a row says otherwise, the figures come from the clean-clone CI run of 22 December 2026 (`make check`, SIGNOFF OPEN with only the sequencer's flow rows open), and the model figures from `signoff sim signoff/jamdel.toml model -j 4` on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+   * - difference error, 1% step at 568 pA
+     - 1 mV
+     - 0.082 mV
+     - 0.134 mV, ff_hot
+     - extracted amplifier
+   * - difference error, rows 0 and 31, steps of both signs at 325 and 568 pA
+     - 1 mV
+     - 0.083 mV
+     - 0.135 mV, ff_hot
+     - extracted amplifier
+   * - difference error, 32 rows at 2000 frames/s
+     - 1 mV
+     - 0.097 mV
+     - tt only
+     - extracted amplifier
+   * - difference error, 1% step, 10 mismatch samples
+     - 1 mV
+     -
+     - 0.171 mV
+     - extracted amplifier
+   * - gain, slope over 1 to 4 mV
+     - 7.76 to 8.24
+     - 7.959
+     - 7.956, ff_hot
+     - extracted amplifier
+   * - gain, 30 mismatch samples
+     - 7.76 to 8.24
+     -
+     - 7.913 to 7.962
+     - extracted amplifier
+   * - gain of the drawn amplifier alone
+     - 7.76 to 8.24
+     -
+     - 7.951 to 7.961
+     - extracted layout
+   * - settling to 0.2% into 2 pF
+     - 2 us
+     - 0.934 us
+     - 1.095 us, ff_hot
+     - extracted amplifier
+   * - droop over 500 us at 70 C
+     - 2 mV
+     - 0.117 mV
+     - 0.132 mV, ff_hot
+     - extracted amplifier
+   * - droop over 500 us at 70 C and 1.62 V
+     - 2 mV
+     - 0.137 mV
+     - 0.389 mV, ff_hot
+     - extracted amplifier
+   * - difference error, 20 mV 1 MHz supply ripple
+     - 1 mV
+     - 0.364 mV
+     - 0.372 mV, ff_hot
+     - extracted amplifier
+   * - offset sigma, 30 mismatch samples
+     - 4 mV
+     - 0.047 mV
+     - tt only
+     - extracted amplifier
+   * - power, sequencer included
+     - 350 uW
+     - 109.8 uW
+     - tt only
+     - extracted amplifier, transistor sequencer
+   * - amplifier phase margin, autozero and gain 8
+     - 60 deg
+     - 68.6 deg
+     - 67.5 deg, ss_hot
+     - extracted amplifier
+   * - write-back loop phase margin
+     - 45 deg
+     - 56.5 deg
+     - 48.2 deg, ss_cold
+     - extracted amplifier
+   * - model against transistors, step output
+     - 3%
+     - 0.65%
+     - 0.65%, tt
+     - model against extracted amplifier
+   * - settling to 0.2% (stretch)
+     - 1 us
+     - 0.934 us
+     - 1.095 us at ff_hot, missed
+     - extracted amplifier
+   * - noise, input-referred estimate (stretch)
+     - 300 uV rms
+     - 382 uV rms
+     - 417 uV rms at ff_hot, missed
+     - extracted amplifier, estimate
+
+The mismatch ranges, the low-supply droop and the drawn amplifier's own gain come from `signoff sim` runs of the same circuits on the same day (`gain --corner tt --samples 30`, `step --corner tt --samples 10`, `droop --at vdd=1.62 --at temp=70`) and from the amplifier's analog sign-off run. The sequencer rows are listed under Sequencer below.
+
+.. image:: settling.png
+
+Settling of the output into 2 pF after a 0.75 V step at tt and ss_hot, with the 0.2% band (settle bench, `make plots`, 22 December 2026). It settles in 0.934 us at tt and 0.980 us at ss_hot.
+
+.. image:: droop.png
+
+Droop of a low and a high store over a 500 us frame at 70 C, at tt and ff_hot (droop bench, `make plots`, 22 December 2026). Both stores fall, by 0.117 mV at tt and 0.132 mV at ff_hot.
+
+Supply ripple
+-------------
+
+The ripple error against ripple frequency and phase, from `make ripple-sweep` at tt (22 December 2026). The error is largest at 2.5 MHz (0.625 mV) and 0.5 MHz (0.555 mV), where the ripple sampled at autozero and the ripple read during amplify add nearly in phase.
+
+.. image:: ripple.png
+
+With the 1 MHz ripple on one block's supply at a time (`make ripple-paths` at tt, 22 December 2026), the worst error over the four phases is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rippled supply
+     - Worst error
+   * - pixels
+     - 0.259 mV
+   * - row drivers
+     - 0.108 mV
+   * - amplifier
+     - 0.093 mV
+   * - switch cell
+     - 0.076 mV
+   * - bias block
+     - 0.014 mV
+   * - all supplies
+     - 0.360 mV
+
+The pixels' path is the storage follower's drain. Their pfet wells hang on avdd through 1 MOhm and 2 pF in the column, which removed the well path.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The noise bench holds each phase as a DC configuration, takes every device's .noise density, and combines the samples of the two writes, autozero, restore and the read with the weight of their spacing, adding the kT/C terms of capacitances measured at the corner. The terms at tt, input-referred, from the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - uV rms
+   * - pixel followers, select switches and line sinks, at the two writes (write_pixel_uv)
+     - 212.6
+   * - amplifier, switches and bias, at the two writes (write_amplifier_uv)
+     - 189.2
+   * - amplifier, switches and bias, between autozero, restore and the read (amplifier_uv)
+     - 183.6
+   * - storage follower, its select switch and line sink, between autozero and the read (read_uv)
+     - 97.2
+   * - photodiode reset kT/C, two frames (reset_uv)
+     - 89.6
+   * - store kT/C, two writes (store_uv)
+     - 87.1
+   * - summing node kT/C at the end of autozero (input_cap_uv)
+     - 74.8
+   * - inverting input kT/C at the end of restore (restore_uv)
+     - 28.7
+   * - total
+     - 382.3
+
+The write-back loop integrates the white noise of the followers, sinks and amplifier over its 12 MHz bandwidth at each write, and that sets most of the total. The stretch row of 300 uV is missed at every corner (359 to 417 uV).
+
+Power
+-----
+
+The power bench runs the column with the sequencer's mapped netlist in kit cells as transistors, and averages over two whole row slots after the column has settled, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt
+   * - column (pixels, bias, switches, amplifier, row drivers)
+     - 106.6 uW
+   * - sequencer
+     - 3.2 uW
+   * - total
+     - 109.8 uW
+
+Sequencer
+---------
+
+jamdel_sequencer (rtl/jamdel_sequencer.sv) drives the row and phase lines from one 4.096 MHz clock and an asynchronous active-low reset, in which every output is inactive (rst_n, select, write and the four phases low, write_n high). Its testbenches run in Icarus and its layout runs through the kit's stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - timing of every line against the phase table, clock by clock, three windows and frame lengths (sequencer_timing)
+     - 0 failures
+     - 0
+   * - unknown outputs after reset and through the first two frames (sequencer_reset)
+     - 0
+     - 0
+   * - the model driven by the sequencer: each row's held difference within 1 mV of eight times its lineout1 change, the phase order and the one-clock gaps, for rows 0 to 31 at 2048 clocks, rows 5 to 12 at 600, rows 28 to 3 at 512 and rows 31 to 0 at 214 (sequencer_bench)
+     - 0 failures
+     - 0
+   * - setup slack, worst of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (sequencer_setup)
+     - 0 ns or more
+     - 226.4 ns
+   * - hold slack, the same corners (sequencer_hold)
+     - 0 ns or more
+     - 0.34 ns
+   * - violations after detailed routing (sequencer_routing)
+     - 0
+     - 0
+
+The flow (flow/sequencer_flow.tcl, `make sequencer-flow`) reads the SystemVerilog through read_slang, places 758 cells (26 flip-flops, 181 buffers from timing repair) on a 9,312 um² die at 61% utilization, and takes about 5 minutes on 2 cores. Inputs and outputs carry 5 ns of delay outside the block for the column's inverters and lines, counted from the registers' mean clock arrival. The kit has no timing view at 1.98 V, so the fast corner is timed at 1.95 V. The tightest hold check is the release of reset at the fast corner. Figures from `signoff sim signoff/jamdel.toml logic flow --corner tt`, 22 December 2026.
+
+Column model
+------------
+
+model/jamdel_column.sv is a real-number SystemVerilog model of the column (module jamdel_column_model) with the column's row and phase inputs, so it is driven by jamdel_sequencer exactly as the transistors are, and a wrong phase order shows in its output. Its outputs out, lineout1, lineout2 and wline are reals in volts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Equation
+     - Parameters
+   * - pd = reset_level while rst_n is low, then falls by I x t / C
+     - photodiode_capacitance, reset_level
+   * - lineout1 = g1 x pd - shift1, lineout2 = g2 x store - shift2, for the selected row
+     - follower1_gain, follower1_shift, follower2_gain, follower2_shift
+   * - at the close of the write gate, the store takes the level that brings lineout2 onto lineout1, plus the residue
+     - writeback_residue
+   * - the held store moves at its droop rate
+     - droop_rate
+   * - out = vout_ref - A x (lineout2 - lineout2 at the end of autozero) + offset during amplify
+     - amplifier_gain, output_offset
+   * - out approaches its target with a time constant, limited to a slew rate
+     - settling_time_constant, slew_rate
+
+The model bench (benches/model.tcl, the bench model of signoff/jamdel.toml) measures the parameters at each corner from block simulations: the photodiode node with its bench photodiode, a DC sweep of the two followers with their sinks over the photodiode range of 325 to 568 pA, the amplifier with its switches in the slot fixture at the brightest level, and a held store. It writes them to parameters.txt in its run folder, runs the model on the step bench's stimulus in Icarus, simulates the transistor step, and prints error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - photodiode_capacitance (fF)
+     - 790.2
+     - 889.5
+     - 889.1
+     - 696.5
+   * - follower1_gain
+     - 0.865
+     - 0.863
+     - 0.864
+     - 0.866
+   * - amplifier_gain
+     - 7.955
+     - 7.951
+     - 7.951
+     - 7.942
+   * - output_offset (mV)
+     - -0.46
+     - -0.25
+     - -0.24
+     - -0.77
+   * - settling_time_constant (ns)
+     - 148
+     - 132
+     - 156
+     - 173
+   * - slew_rate (V/us)
+     - 74
+     - 43
+     - 39
+     - 97
+   * - droop_rate (mV/ms)
+     - 0.03
+     - 0.17
+     - -0.21
+     - -0.26
+   * - error_pct against the transistors
+     - 0.65
+     - 0.27
+     - 0.04
+     - 0.50
+
+To use the model, instantiate jamdel_column_system (model/jamdel_column_system.sv), which wires jamdel_sequencer to jamdel_column_model as instances sequencer and model, set each row's photocurrent with the model's task set_photocurrent(row, amperes) (column.model.set_photocurrent for an instance named column), and pass a parameter file with the plusarg +parameters=FILE (lines `name value` in SI units; an unknown name or an unreadable line stops the run). Without a file the model keeps typical values. The task set_row_offset(row, offset1, offset2) adds a follower offset to a row. model/jamdel_column_step_tb.sv, model/jamdel_column_sweep_tb.sv and tests/sequencer/jamdel_column_tb.sv are examples.
+
+Records too long for CI use the model. `make model-sweep` runs it with the parameters that the model bench measured at tt and writes two tables under build/model/. Over the whole output range (lineout1 changes of -56 to +56 mV, out from 0.355 to 1.245 V) the difference error runs from -0.261 to +0.375 mV, which is a straight line of slope 7.955 and intercept 0.456 mV, the model's gain and output offset. The model is linear by its equations, so this record shows the gain and offset and nothing of the transistors' own nonlinearity, and the read falls about 43 settling time constants into amplify, so settling and slew do not show either. At full rate, with the 32 rows spread from 325 to 568 pA and each stepping by 1%, the error runs from 0.058 to 0.065 mV (`make model-sweep`, 22 December 2026, parameters from `signoff sim signoff/jamdel.toml model --corner tt`).
+
+.. image:: gain_linearity.png
+
+The difference error of the model over the output range at tt.
+
+Open items
+----------
+
+Every row of the specification is built and met, and signoff/pending holds no row. These are still open:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Status
+   * - noise, 300 uV rms (stretch)
+     - missed, 359 to 417 uV rms, printed with its terms. A write-back loop near 1 MHz gave 280 uV at tt in a side run, but it must first be shown to settle within its 3.4 us.
+   * - settling to 0.2% in 1 us (stretch)
+     - missed at ff_hot only (1.095 us), met at the other corners
+   * - CI time, 30 minutes on 8 cores
+     - missed, 34 to 38 minutes. The 1.5 ms frame bench runs for nearly all of it beside the other column benches (Design failures, section "Where the column benches spend their time").
+   * - layout of the pixel, bias block and switch cell
+     - not drawn. Only the amplifier and its capacitor array are drawn and extracted, and the other blocks are simulated as schematics with estimated wire loads.

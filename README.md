@@ -68,6 +68,8 @@ The drawn amplifier covers 13,671 um²: the input pair as a common-centroid quad
 | jamdel_switches | cells/jamdel_switches.spice | autozero, write-back, restore and amplify switches, write-line park switch, local phase inverters on avdd |
 | jamdel_column | cells/jamdel_column.spice | 32 pixels, bias, switches and amplifier, the pixel-well filter (1 MOhm, 2 pF), estimated line loads |
 | jamdel_sequencer | rtl/jamdel_sequencer.sv | row and phase sequencer, 64 clocks a row at 4.096 MHz, programmable row window and frame length |
+| jamdel_column_model | model/jamdel_column.sv | real-number model of the column, driven by the sequencer's lines, with parameters from block benches |
+| jamdel_column_system | model/jamdel_column_system.sv | the sequencer wired to the column model, as the model's benches use it |
 
 ## Use
 
@@ -76,21 +78,25 @@ The drawn amplifier covers 13,671 um²: the input pair as a common-centroid quad
 The PDK is read from `$PDK_ROOT` (sky130A). ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Tcl 8.6 and GNU make are needed.
 
 ```
-make typical       # builds the sequencer and the layout, runs the whole-column benches at tt
-make check         # builds everything, runs the tests, then signoff run on both configurations
-make layout        # draws the amplifier in Magic into build/layout/jamdel_amplifier.gds
-make layout-plot   # redraws doc/amplifier_layout.png from that GDS with KLayout's Python module
-make crossings     # each block's shortest bench at the nine crossings, outside CI
-make ripple-sweep  # ripple error from 0.5 to 3 MHz at four phases, at tt, outside CI
-make ripple-paths  # ripple error with the ripple on one block's supply at a time, at tt, outside CI
+make typical         # builds the sequencer and the layout, runs the whole-column benches at tt
+make check           # builds everything, runs the tests, then signoff run on both configurations
+make layout          # draws the amplifier in Magic into build/layout/jamdel_amplifier.gds
+make layout-plot     # redraws doc/amplifier_layout.png from that GDS with KLayout's Python module
+make crossings       # each block's shortest bench at the nine crossings, outside CI
+make ripple-sweep    # ripple error from 0.5 to 3 MHz at four phases, at tt, outside CI
+make ripple-paths    # ripple error with the ripple on one block's supply at a time, at tt, outside CI
+make model-sweep     # the model over the output range and the photocurrent range, outside CI
+make plots           # the datasheet's curves from step, droop and settle runs, outside CI
+make sequencer-flow  # the sequencer through the stock OpenROAD flow at the slow and fast corners
 ```
 
-The CI script .ci/run calls `make check`. `make layout` needs Magic and the kit's Magic set-up, `make layout-plot` needs `$PYTHON_EXE` with the klayout module, and the sign-off run uses Magic, Netgen and KLayout for the drawn amplifier. The last three targets take 10 to 35 minutes each on a few cores, and their results are recorded in the crossings and supply ripple documents.
+The CI script .ci/run calls `make check`. `make layout` needs Magic and the kit's Magic set-up, `make layout-plot` needs `$PYTHON_EXE` with the klayout module, and the sign-off run uses Magic, Netgen and KLayout for the drawn amplifier. `make crossings`, `make ripple-sweep` and `make ripple-paths` take 10 to 35 minutes each on a few cores, and their results are recorded in the crossings and supply ripple documents. `make model-sweep` reads the parameters that the model bench wrote at tt (`signoff sim signoff/jamdel.toml model --corner tt`). `make plots` installs matplotlib and numpy from PyPI into a venv under build/plots. `make sequencer-flow` needs OpenROAD-flow-scripts at `$FLOW_HOME`.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the column's datasheet: pins, timing, electrical characteristics, ripple, noise, power, the model |
 | doc/design_review.rst | findings of the plan's review, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met so far, their causes and fixes |
 | doc/crossings.rst | the crossings outside the locked corners and the figures of each block there |
