@@ -138,7 +138,7 @@ The sequencer has a programmable row window (first_row, last_row, which may wrap
 Electrical characteristics
 --------------------------
 
-Worst and typical figures over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), with the resistor and capacitor corners following the transistors. Every transistor figure is simulated with the amplifier extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. Errors are input-referred. Unless a row says otherwise, the figures come from the clean-clone CI run of 22 December 2026 (`make check`, SIGNOFF OPEN with only the sequencer's flow rows open), and the model figures from `signoff sim signoff/jamdel.toml model -j 4` on the same day.
+Worst and typical figures over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), with the resistor and capacitor corners following the transistors. Every transistor figure is simulated with the amplifier extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. Errors are input-referred. Unless a row says otherwise, the figures come from the clean-clone CI run of 22 December 2026 (`make check`, SIGNOFF PASS on both configurations), and the model's parameters from `signoff sim signoff/jamdel.toml model -j 4` on the same day, which gave the same agreement figures.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ Worst and typical figures over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 
      - 417 uV rms at ff_hot, missed
      - extracted amplifier, estimate
 
-The mismatch ranges, the low-supply droop and the drawn amplifier's own gain come from `signoff sim` runs of the same circuits on the same day (`gain --corner tt --samples 30`, `step --corner tt --samples 10`, `droop --at vdd=1.62 --at temp=70`) and from the amplifier's analog sign-off run. The sequencer rows are listed under Sequencer below.
+The drawn amplifier's own gain comes from the amplifier's analog sign-off run in the same CI run. The sequencer rows are listed under Sequencer below.
 
 .. image:: settling.png
 
@@ -356,7 +356,7 @@ jamdel_sequencer (rtl/jamdel_sequencer.sv) drives the row and phase lines from o
      - 0
      - 0
 
-The flow (flow/sequencer_flow.tcl, `make sequencer-flow`) reads the SystemVerilog through read_slang, places 758 cells (26 flip-flops, 181 buffers from timing repair) on a 9,312 um² die at 61% utilization, and takes about 5 minutes on 2 cores. Inputs and outputs carry 5 ns of delay outside the block for the column's inverters and lines, counted from the registers' mean clock arrival. The kit has no timing view at 1.98 V, so the fast corner is timed at 1.95 V. The tightest hold check is the release of reset at the fast corner. Figures from `signoff sim signoff/jamdel.toml logic flow --corner tt`, 22 December 2026.
+The flow (flow/sequencer_flow.tcl, `make sequencer-flow`) reads the SystemVerilog through read_slang, places 758 cells (26 flip-flops, 181 buffers from timing repair) on a 9,312 um² die at 61% utilization, and takes about 5 minutes on 2 cores. Inputs and outputs carry 5 ns of delay outside the block for the column's inverters and lines, counted from the registers' mean clock arrival. The kit has no timing view at 1.98 V, so the fast corner is timed at 1.95 V. The tightest hold check is the release of reset at the fast corner. Figures from the logic and flow benches in the clean-clone CI run of 22 December 2026.
 
 Column model
 ------------
@@ -455,6 +455,6 @@ Every row of the specification is built and met, and signoff/pending holds no ro
    * - settling to 0.2% in 1 us (stretch)
      - missed at ff_hot only (1.095 us), met at the other corners
    * - CI time, 30 minutes on 8 cores
-     - missed, 34 to 38 minutes. The 1.5 ms frame bench runs for nearly all of it beside the other column benches (Design failures, section "Where the column benches spend their time").
+     - missed, 35 minutes in the last clean-clone run. The 1.5 ms frame bench runs for nearly all of it beside the other column benches (Design failures, section "Where the column benches spend their time").
    * - layout of the pixel, bias block and switch cell
      - not drawn. Only the amplifier and its capacitor array are drawn and extracted, and the other blocks are simulated as schematics with estimated wire loads.

@@ -65,7 +65,7 @@ Where the column benches spend their time
 
 The step bench at tt takes about 7,400 time points and 21,500 Newton iterations for 120 us. In clocks where no row line moves it still takes about seven time points a clock, because the bench clock's ramps put two breakpoints in every clock and ngspice restarts each step after a breakpoint at a tenth of the next interval. About three quarters of the run is device evaluation and the rest is the sparse solver. KLU, now selected in the column fixture, gives the same step error to seven digits and cut the run from 110 to 89 s beside other runs; the frame bench gives the same error (0.0599 mV at tt). Device bypass cut another quarter but moved the step error from 0.05 to 0.44 mV, so it is not used. Two clock shapes with one breakpoint a clock were tried and dropped. A triangle whose mid-supply crossing falls between breakpoints is seen up to 46 ns late, which moved the step error to 1.5 mV. A bridge with its two thresholds near the corners of the triangle gives an unknown level between them, because XSPICE's analog-to-digital bridge has no hysteresis, and the sequencer stopped.
 
-The frame bench's first 62.5 us at tt alone took 4,788 time points, 16,494 iterations and 57 s, about 2.6 ms an iteration for 4,399 equations. Clocks where no line moves took 11 points each, and clocks where a phase or row line moves took 50 to 75 and held 58% of the points. Edges of 1 ns and 0.1 ns gave 5,878 and 7,108 points. A clock kept inside the Icarus image, which then drives only the phase and row lines, gave 2,670 points and ran the step bench in 67 s instead of 113 s, with an error of 0.0838 mV against 0.0816 mV (ngspice 45 runs of the frame and step decks at tt, 22 December 2026). It was dropped: ngspice calls the image before it rejects a step, the image has by then advanced, and the shim prints a time reversal error at each rejected step, which `signoff sim` takes for a failed run. The whole CI run therefore still takes about 34 minutes, over the 30-minute aim, with the frame bench running for nearly all of it beside the other column benches.
+The frame bench's first 62.5 us at tt alone took 4,788 time points, 16,494 iterations and 57 s, about 2.6 ms an iteration for 4,399 equations. Clocks where no line moves took 11 points each, and clocks where a phase or row line moves took 50 to 75 and held 58% of the points. Edges of 1 ns and 0.1 ns gave 5,878 and 7,108 points. A clock kept inside the Icarus image, which then drives only the phase and row lines, gave 2,670 points and ran the step bench in 67 s instead of 113 s, with an error of 0.0838 mV against 0.0816 mV (ngspice 45 runs of the frame and step decks at tt, 22 December 2026). It was dropped: ngspice calls the image before it rejects a step, the image has by then advanced, and the shim prints a time reversal error at each rejected step, which `signoff sim` takes for a failed run. XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit. Setting it back with `set xtrtol=7` cut the step bench's time points from 7,241 to 6,391 and its time by 6%, and moved its error from 0.0816 to 0.0755 mV, so it is not used (ngspice 45 runs of the step deck at tt, 22 December 2026). The breakpoints of the clock and of the row and phase lines, not the truncation error, set the step. The whole CI run therefore still takes 34 to 35 minutes, over the 30-minute aim. The frame bench runs for nearly all of it, and the other benches need about 190 CPU minutes beside it, so even with the frame bench alone on one core the other seven would be busy for about 27 minutes.
 
 Store leakage through the write pfet at the low supply
 ------------------------------------------------------

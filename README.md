@@ -28,31 +28,38 @@ The difference output is vout_ref - out, which is +8 times the change of lineout
 
 ## Results
 
-From `make check` in a clean clone of the commit that added the crossings, on 22 December 2026, 8 cores, read from each configuration's report.json. Every row of the column is simulated with the extracted amplifier (`signoff run signoff/jamdel.toml` extracts it from the drawn layout) and the other blocks as schematics with estimated wire loads. The amplifier's own gain row is simulated on its extracted layout alone. Figures span tt, ss_cold, ss_hot and ff_hot unless the row names one corner. The ranges marked * come from `signoff sim signoff/jamdel.toml` runs of the same circuits on the same day (`gain --corner tt --samples 30`, `step --corner tt --samples 10`, `droop --at vdd=1.62 --at temp=70`).
+From `make check` in a clean clone of the commit that added the column model, on 22 December 2026, 8 cores, read from each configuration's report.json. Both configurations ended SIGNOFF PASS. Every row of the column is simulated with the extracted amplifier (`signoff run signoff/jamdel.toml` extracts it from the drawn layout) and the other blocks as schematics with estimated wire loads. The amplifier's own gain row is simulated on its extracted layout alone. Figures span tt, ss_cold, ss_hot and ff_hot unless the row names one corner.
 
 | Row | Limit | Figure | Corners | Source | Met |
 |---|---|---|---|---|---|
 | function, rows 0 and 31, steps of both signs | at most 1 mV | 0.046 to 0.135 mV | four | extracted amplifier | yes |
 | frame, 32 rows at 2000 frames/s | at most 1 mV | 0.097 mV | tt | extracted amplifier | yes |
 | step, 1% at 568 pA | at most 1 mV | 0.042 to 0.134 mV | four | extracted amplifier | yes |
-| step_mismatch, 10 samples | at most 1 mV each | 0.013 to 0.171 mV * | tt | extracted amplifier | yes |
+| step_mismatch, 10 samples | at most 1 mV each | 0.013 to 0.171 mV | tt | extracted amplifier | yes |
 | gain, slope over 1 to 4 mV | 7.76 to 8.24 | 7.956 to 7.971 | four | extracted amplifier | yes |
-| gain_mismatch, 30 samples | 7.76 to 8.24 each | 7.913 to 7.962 * | tt | extracted amplifier | yes |
+| gain_mismatch, 30 samples | 7.76 to 8.24 each | 7.913 to 7.962 | tt | extracted amplifier | yes |
 | settling to 0.2% into 2 pF | at most 2 us | 0.829 to 1.095 us | four | extracted amplifier | yes |
 | settling_fast (stretch) | at most 1 us | 1.095 us at ff_hot | four | extracted amplifier | missed at ff_hot |
 | droop over 500 us at 70 C | at most 2 mV | 0.103 to 0.132 mV | four | extracted amplifier | yes |
-| droop_low_supply, at 1.62 V and 70 C | at most 2 mV | 0.103 to 0.389 mV * | four | extracted amplifier | yes |
+| droop_low_supply, at 1.62 V and 70 C | at most 2 mV | 0.103 to 0.389 mV | four | extracted amplifier | yes |
 | supply_ripple, 20 mV at 1 MHz | at most 1 mV | 0.358 to 0.372 mV | four | extracted amplifier | yes |
 | offset sigma, 30 samples | at most 4 mV | 0.047 mV | tt | extracted amplifier | yes |
 | power, sequencer included | at most 350 uW | 109.8 uW | tt | transistor sequencer, extracted amplifier | yes |
 | noise (stretch), estimate | at most 300 uV rms | 359 to 417 uV rms | four | extracted amplifier | missed |
 | amplifier_phase_margin | at least 60 deg | 67.5 to 68.6 deg | four | extracted amplifier | yes |
 | writeback_phase_margin | at least 45 deg | 48.2 to 56.8 deg | four | extracted amplifier | yes |
-| sequencer_timing | 0 | 0 | tt | RTL in Icarus | yes |
+| model_agreement, step output | at most 3% | 0.04 to 0.65% | four | model against extracted amplifier | yes |
+| model_gain, the model's amplifier gain | 7.76 to 8.24 | 7.955 | tt | extracted amplifier | yes |
+| sequencer_bench, model driven by the sequencer | 0 failures | 0 | tt | RTL and model in Icarus | yes |
+| sequencer_reset, unknown outputs | 0 | 0 | tt | RTL in Icarus | yes |
+| sequencer_timing | 0 failures | 0 | tt | RTL in Icarus | yes |
+| sequencer_setup, slow and fast with 5% derate | at least 0 ns | 226.4 ns | flow corners | stock OpenROAD flow | yes |
+| sequencer_hold, slow and fast with 5% derate | at least 0 ns | 0.34 ns | flow corners | stock OpenROAD flow | yes |
+| sequencer_routing | 0 violations | 0 | flow | stock OpenROAD flow | yes |
 | goal step_with_droop_mv | at most 1 mV | 0.265 mV | worst of each | extracted amplifier | yes |
 | amplifier gain, alone | 7.76 to 8.24 | 7.951 to 7.961 | four | extracted layout | yes |
 
-`signoff run signoff/jamdel_amplifier.toml` ended SIGNOFF PASS, with Magic and KLayout DRC, LVS and extraction clean. `signoff run signoff/jamdel.toml` ended SIGNOFF OPEN: model_agreement and the sequencer's bench, setup, hold and routing rows stand in signoff/pending, because the column model and the sequencer's flow script are not built. The planted faults (write-back switch phase, one C_in unit's top plate left off the summing node) were both caught. The whole CI run took 34 minutes, over the 30-minute aim; the 1.5 ms frame bench runs for nearly all of it (how its time is spent is in the design failures document).
+`signoff run signoff/jamdel_amplifier.toml` passed Magic and KLayout DRC, LVS and extraction. The four planted faults were each caught: the write-back switch phase by the gain row, one C_in unit's top plate left off the summing node by LVS, the feedback gate on the write-back phase by model_gain (3.93, while the model still agrees), and write held into the gap before restore by sequencer_bench (450 failures). The whole CI run took 35 minutes, over the 30-minute aim, because the 1.5 ms frame bench runs for nearly all of it beside the other column benches (Design failures, section "Where the column benches spend their time"). The datasheet (doc/datasheet.rst) gives the typical figures, the noise terms, the power breakdown and the model's parameters.
 
 ![amplifier layout](doc/amplifier_layout.png)
 
