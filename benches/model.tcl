@@ -45,24 +45,28 @@ proc value {figures name} {
     return [dict get $figures $name]
 }
 
-# photodiode node
-# The bench photodiode is a kit MIM capacitor, so its capacitance follows the capacitance corner.
-set photodiode [simulate photodiode {
-vdd avdd 0 {vdd}
+# one pixel with its line sinks
+# Each deck sets the inverter inputs (reset_bar, select_bar, write_bar), pd and wline.
+set pixel {vdd avdd 0 {vdd}
 vrst vrst 0 1.25
 iref avdd iref 1u
-vreset_bar reset_bar 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vselect_bar select_bar 0 {vdd}
-vwrite_bar write_bar 0 {vdd}
 xinvreset reset_bar 0 0 avdd avdd rst_n sky130_fd_sc_hd__inv_1
 xinvselect select_bar 0 0 avdd avdd select sky130_fd_sc_hd__inv_1
 xinvwrite write_bar 0 0 avdd avdd write sky130_fd_sc_hd__inv_1
 xinvwrite_n write 0 0 avdd avdd write_n sky130_fd_sc_hd__inv_1
-ipd pd 0 5.68n
-xphotodiode pd 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 xpixel pd lineout1 lineout2 wline rst_n select write write_n vrst avdd 0 avdd jamdel_pixel
 xbias iref lineout1 lineout2 ibias avdd 0 jamdel_bias
-vibias ibias 0 1.0
+vibias ibias 0 1.0}
+
+# photodiode node
+# The bench photodiode is a kit MIM capacitor, so its capacitance follows the capacitance corner.
+set photodiode [simulate photodiode [string map [list @PIXEL@ $pixel] {
+@PIXEL@
+vreset_bar reset_bar 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vselect_bar select_bar 0 {vdd}
+vwrite_bar write_bar 0 {vdd}
+ipd pd 0 5.68n
+xphotodiode pd 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 vwline wline 0 0.8
 .ic v(pd)=1.0 v(xpixel.store)=1.0
 .control
@@ -78,7 +82,7 @@ echo "photodiode_capacitance = $&photodiode_capacitance"
 echo "reset_level = $&reset_level"
 .endc
 .end
-}]
+}]]
 
 # photodiode range at read
 # The photodiode reads 325 to 568 pA over the full-rate integration of 2038 clocks, and the step
@@ -90,22 +94,14 @@ set brightest [expr {$reset - 568e-12 * $integration / $capacitance}]
 set darkest [expr {$reset - 325e-12 * $integration / $capacitance}]
 
 # followers
-# pd and the write line share one source with the write gate on, so the store follows pd at DC
-set followers [simulate followers [string map [list @BRIGHTEST@ $brightest @DARKEST@ $darkest] {
-vdd avdd 0 {vdd}
-vrst vrst 0 1.25
-iref avdd iref 1u
+# the write line is joined to pd and the write gate is on, so the store follows pd at DC
+set followers [simulate followers [string map [list @PIXEL@ $pixel @BRIGHTEST@ $brightest @DARKEST@ $darkest] {
+@PIXEL@
 vlevel pd 0 1.0
 vreset_bar reset_bar 0 0
 vselect_bar select_bar 0 0
 vwrite_bar write_bar 0 0
-xinvreset reset_bar 0 0 avdd avdd rst_n sky130_fd_sc_hd__inv_1
-xinvselect select_bar 0 0 avdd avdd select sky130_fd_sc_hd__inv_1
-xinvwrite write_bar 0 0 avdd avdd write sky130_fd_sc_hd__inv_1
-xinvwrite_n write 0 0 avdd avdd write_n sky130_fd_sc_hd__inv_1
-xpixel pd lineout1 lineout2 pd rst_n select write write_n vrst avdd 0 avdd jamdel_pixel
-xbias iref lineout1 lineout2 ibias avdd 0 jamdel_bias
-vibias ibias 0 1.0
+vjoin wline pd 0
 .control
 set num_threads=1
 dc vlevel @BRIGHTEST@ @DARKEST@ 0.002
@@ -199,23 +195,14 @@ echo "output_step = $&step"
 
 # held store
 # written to the brightest level, then held with the write line parked on vout_ref
-set droop [simulate droop [string map [list @LEVEL@ $brightest] {
-vdd avdd 0 {vdd}
-vrst vrst 0 1.25
-iref avdd iref 1u
+set droop [simulate droop [string map [list @PIXEL@ $pixel @LEVEL@ $brightest] {
+@PIXEL@
 vwline wline_source 0 pwl(0 @LEVEL@ 3.5u @LEVEL@ 3.6u 0.8)
 rwline wline_source wline 1k
 vwrite_bar write_bar 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3u 0 3.001u {vdd})
 vselect_bar select_bar 0 {vdd}
 vreset_bar reset_bar 0 {vdd}
-xinvreset reset_bar 0 0 avdd avdd rst_n sky130_fd_sc_hd__inv_1
-xinvselect select_bar 0 0 avdd avdd select sky130_fd_sc_hd__inv_1
-xinvwrite write_bar 0 0 avdd avdd write sky130_fd_sc_hd__inv_1
-xinvwrite_n write 0 0 avdd avdd write_n sky130_fd_sc_hd__inv_1
 cpd pd 0 788f
-xpixel pd lineout1 lineout2 wline rst_n select write write_n vrst avdd 0 avdd jamdel_pixel
-xbias iref lineout1 lineout2 ibias avdd 0 jamdel_bias
-vibias ibias 0 1.0
 .ic v(xpixel.store)=0.8
 .control
 set num_threads=1
