@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/jamdel.toml
 CONFIGS := signoff/jamdel_amplifier.toml $(CONFIG)
-COLUMN_BENCHES := step function frame
+COLUMN_BENCHES := step step_4000 function frame
 
 .PHONY: all test typical signoff check clean
 

@@ -1,13 +1,15 @@
 * whole column driven by the sequencer rtl through kit inverters
 * the bench sets the model jamdel_sequencer_rtl, the photocurrents ipd0 to ipd31 and the supply vdd
+* a bench at another rate gives clock again after this file, and ngspice keeps the last value
 
 .param clock = {1/4.096e6}
+.param reset_level = 1.25
 
 * KLU halves the factor and solve time of the whole column and gives the same figures
 .options klu
 
 * rails
-vrst_source vrst_source 0 1.25
+vrst_source vrst_source 0 {reset_level}
 rvrst vrst_source vrst 100
 vref_source vref_source 0 0.5
 rvref vref_source vref 100
@@ -15,18 +17,20 @@ vout_ref_source vout_ref_source 0 0.8
 rvout_ref vout_ref_source vout_ref 100
 iref avdd iref 1u
 
-* clock and reset, first clock edge at 244.14 ns
-* Both edges of this 2.048 MHz clock clock the sequencer, and its 40 ns edges cross mid-supply on
-* the 4.096 MHz grid. An event-driven clock runs faster, but ngspice then rejects analog steps that
-* the Icarus image has already passed, and the shim reports a time reversal error.
-vclock clock_in 0 pulse(0 {vdd} 224.040625n 40n 40n {clock-40n} {2*clock})
+* clock and reset, first clock edge one clock period in
+* Both edges of this clock at half the sequencer rate clock the sequencer. Its 40 ns edges cross
+* mid-supply 0.1 ns before the sequencer's clock grid, and the bridge's 100 ps delay puts each
+* edge on it. An event-driven clock runs faster, but ngspice then rejects analog steps that the
+* Icarus image has already passed, and the shim reports a time reversal error.
+vclock clock_in 0 pulse(0 {vdd} {clock-20.1n} 40n 40n {clock-40n} {2*clock})
 vreset reset_in 0 pwl(0 0 100n 0 101n {vdd})
 
 * levels at reset
 * The sequencer holds every phase off in reset, so the summing node, the feedback plate, both
 * amplifier inputs and every store hang on junction leakage alone at gmin=1e-15, and the operating
 * point needed gmin stepping or the transient fallback. They start from these levels instead, and
-* the first autozero and write-back of each row set them.
+* the first autozero and write-back of each row set them. A bench that measures against its first
+* frame gives its rows' stores their written levels again after this file.
 .ic v(xcolumn.sum)=0.5 v(xcolumn.cf)=0.8 v(xcolumn.inp)=0.5 v(xcolumn.inn)=0.5
 .ic v(xcolumn.xpixel0.store)=1.05 v(xcolumn.xpixel1.store)=1.05 v(xcolumn.xpixel2.store)=1.05 v(xcolumn.xpixel3.store)=1.05 v(xcolumn.xpixel4.store)=1.05 v(xcolumn.xpixel5.store)=1.05 v(xcolumn.xpixel6.store)=1.05 v(xcolumn.xpixel7.store)=1.05
 .ic v(xcolumn.xpixel8.store)=1.05 v(xcolumn.xpixel9.store)=1.05 v(xcolumn.xpixel10.store)=1.05 v(xcolumn.xpixel11.store)=1.05 v(xcolumn.xpixel12.store)=1.05 v(xcolumn.xpixel13.store)=1.05 v(xcolumn.xpixel14.store)=1.05 v(xcolumn.xpixel15.store)=1.05
@@ -34,6 +38,8 @@ vreset reset_in 0 pwl(0 0 100n 0 101n {vdd})
 .ic v(xcolumn.xpixel24.store)=1.05 v(xcolumn.xpixel25.store)=1.05 v(xcolumn.xpixel26.store)=1.05 v(xcolumn.xpixel27.store)=1.05 v(xcolumn.xpixel28.store)=1.05 v(xcolumn.xpixel29.store)=1.05 v(xcolumn.xpixel30.store)=1.05 v(xcolumn.xpixel31.store)=1.05
 
 * photodiodes
+* kit capacitance of each, which follows the capacitance corner
+.param photodiode_capacitance = {sw_cap_mim_ca*(19.7+sw_cap_mim_dw*1e6)*(19.7+sw_cap_mim_dw*1e6)}
 xphotodiode0 pd0 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 xphotodiode1 pd1 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 xphotodiode2 pd2 0 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7

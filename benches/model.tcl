@@ -233,8 +233,6 @@ set deck [read $input]
 close $input
 set deck [join [lrange [split $deck "\n"] 1 end] "\n"]
 set deck [string map [list ".include cells/" ".include $root/cells/" ".include benches/" ".include $root/benches/" "\$ROOT" $root] $deck]
-set echoes "echo \"difference_high = \$&difference_high\"\necho \"difference_low = \$&difference_low\"\n.endc"
-set deck [string map [list ".endc" $echoes] $deck]
 set transistors [simulate step $deck]
 
 # model on the same stimulus

@@ -10,6 +10,10 @@ jamdel noise estimate bench
 * difference holds are combined in the control block with the weight of their spacing.
 * Photon shot noise belongs to the signal and is left out.
 
+* The deck holds six circuits, and at some corners their joint operating point fails every
+* stepping method. A 1e14 Ohm shunt on every node, 10 fA at 1 V, lets it converge.
+.options rshunt=1e14
+
 vdd avdd 0 {vdd}
 vrst vrst 0 1.25
 vref vref 0 0.5
@@ -17,6 +21,8 @@ vout_ref vout_ref 0 0.8
 vlevel level 0 1.25
 
 * write-back, store written from pd at the dark level, where the estimate is highest
+* The loop runs with out at 2 pF (suffix w) and at its own wiring alone (suffix u), 50 fF to the adc
+* input, because a sampling ADC may hold its capacitor off out while a row is written.
 iref_w avdd iref_w 1u
 vpd_w pd_w 0 dc 1.25 ac 1
 xbias_w iref_w lineout1_w lineout2_w ibias_w avdd 0 jamdel_bias
@@ -28,10 +34,23 @@ rfloat_w sum_w lineout2_w 10g noisy=0
 rfloatcf_w cf_w vout_ref 10g noisy=0
 cout_w out_w 0 2p
 
+iref_u avdd iref_u 1u
+vpd_u pd_u 0 dc 1.25 ac 1
+xbias_u iref_u lineout1_u lineout2_u ibias_u avdd 0 jamdel_bias
+xpixel_u pd_u lineout1_u lineout2_u wline_u avdd avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
+xswitches_u 0 avdd 0 0 inp_u inn_u out_u sum_u cf_u wline_u lineout1_u lineout2_u vref vout_ref avdd 0 jamdel_switches
+xamplifier_u inp_u inn_u out_u lineout2_u sum_u cf_u ibias_u avdd 0 jamdel_amplifier
+rfloat_u sum_u lineout2_u 10g noisy=0
+rfloatcf_u cf_u vout_ref 10g noisy=0
+cout_u out_u 0 50f
+
 * other rows as estimated loads
 cline1_w lineout1_w 0 250f
 cline2_w lineout2_w 0 250f
 cwline_w wline_w 0 300f
+cline1_u lineout1_u 0 250f
+cline2_u lineout2_u 0 250f
+cwline_u wline_u 0 300f
 
 * read phases
 * One circuit holds autozero, restore and amplify in turn. The write gate is held on from a bench
@@ -90,7 +109,7 @@ btemp kelvin 0 v = temper + 273.15
 
 .control
 set num_threads=1
-set prefix = ".onoise.m."
+set prefix = "."
 set spectrum = ".onoise_spectrum"
 
 * operating point
@@ -129,39 +148,52 @@ set clock = 244.140625e-9
 * The store keeps the loop's noise at write fall, referred to lineout2 by follower 2. The two
 * writes lie one frame (2048 clocks) apart, so the density is weighted by 4 sin^2(pi f T) from
 * 1 Hz, where that weight is already 1e-5, to 10 GHz, far above the write-back loop. The write
-* gate's own noise is the store's kT/C term.
-noise v(xpixel_w.store) vpd_w dec 40 1 10g 1
-setplot previous
+* gate's own noise is the store's kT/C term. The worse of the two loads is taken.
+set write_worst = 0
+foreach load w u
+  noise v(xpixel_{$load}.store) vpd_{$load} dec 40 1 10g 1
+  setplot previous
 
 * followers, selects and line sinks against the amplifier, bias chain and switches
-let density = onoise_spectrum^2
-let pixel = 0*density
-foreach device xpixel_w.xfollow1.msky130_fd_pr__nfet_01v8_lvt xpixel_w.xselect1.msky130_fd_pr__nfet_01v8_lvt xpixel_w.xfollow2.msky130_fd_pr__nfet_01v8_lvt xpixel_w.xselect2.msky130_fd_pr__nfet_01v8_lvt xpixel_w.xreset.msky130_fd_pr__pfet_01v8 xbias_w.xsink1c.msky130_fd_pr__nfet_01v8 xbias_w.xsink1.msky130_fd_pr__nfet_01v8 xbias_w.xsink2c.msky130_fd_pr__nfet_01v8 xbias_w.xsink2.msky130_fd_pr__nfet_01v8
-  let pixel = pixel + v("onoise.m.$device")^2
-end
-let gate = v("onoise.m.xpixel_w.xwriten.msky130_fd_pr__nfet_01v8_lvt")^2 + v("onoise.m.xpixel_w.xwritep.msky130_fd_pr__pfet_01v8_lvt")^2
-let other = density - pixel - gate
-let other = (other + abs(other))/2
+  let density = onoise_spectrum^2
+  let pixel = 0*density
+  foreach device xfollow1.msky130_fd_pr__nfet_01v8_lvt xselect1.msky130_fd_pr__nfet_01v8_lvt xfollow2.msky130_fd_pr__nfet_01v8_lvt xselect2.msky130_fd_pr__nfet_01v8_lvt xreset.msky130_fd_pr__pfet_01v8
+    let pixel = pixel + v("onoise.m.xpixel_{$load}.{$device}")^2
+  end
+  foreach device xsink1a xsink1b xsink1c xsink2a xsink2b xsink2c
+    let pixel = pixel + v("onoise.m.xbias_{$load}.{$device}.msky130_fd_pr__nfet_01v8")^2
+  end
+  let gate = v("onoise.m.xpixel_{$load}.xwriten.msky130_fd_pr__nfet_01v8_lvt")^2 + v("onoise.m.xpixel_{$load}.xwritep.msky130_fd_pr__pfet_01v8_lvt")^2
+  let other = density - pixel - gate
+  let other = (other + abs(other))/2
 
 * The weight turns many times between two points at high frequency, so it is integrated exactly
 * over each interval, with the density taken as linear in frequency there.
-let n = length(frequency)
-let fa = frequency[0,n-2]
-let fb = frequency[1,n-1]
-let omega = 2*pi*2048*$clock
-foreach group pixel other
-  let p = $a2^2*$group
-  let pa = p[0,n-2]
-  let pb = p[1,n-1]
-  let flat = mean((pa + pb)*(fb - fa)/2)*(n - 1)
-  let cosine = mean((pb*sin(omega*fb) - pa*sin(omega*fa))/omega + (pb - pa)/(fb - fa)*(cos(omega*fb) - cos(omega*fa))/omega^2)*(n - 1)
-  let write = 2*flat - 2*cosine
-  set write_$group = "$&write"
+  let n = length(frequency)
+  let fa = frequency[0,n-2]
+  let fb = frequency[1,n-1]
+  let omega = 2*pi*2048*$clock
+  let write_both = 0
+  foreach group pixel other
+    let p = $a2^2*$group
+    let pa = p[0,n-2]
+    let pb = p[1,n-1]
+    let flat = mean((pa + pb)*(fb - fa)/2)*(n - 1)
+    let cosine = mean((pb*sin(omega*fb) - pa*sin(omega*fa))/omega + (pb - pa)/(fb - fa)*(cos(omega*fb) - cos(omega*fa))/omega^2)*(n - 1)
+    let write_$group = 2*flat - 2*cosine
+    let write_both = write_both + write_$group
+  end
+  set write_{$load} = "$&write_both"
+  if write_both gt $write_worst
+    set write_worst = "$&write_both"
+    set write_pixel = "$&write_pixel"
+    set write_other = "$&write_other"
+  end
 end
 
 * autozero, restore and read
 * The difference holds the summing node's charge at autozero fall (12 clocks), the inverting
-* input's charge at restore fall (30 clocks) and the output at the end of amplify (59 clocks).
+* input's charge at restore fall (31 clocks) and the output at the end of amplify (59 clocks).
 * Each device's input-referred densities in the three phases are combined with the cosine of
 * each spacing, from 2 kHz, where the weight is about 0.02, to 10 GHz. .noise gives magnitudes
 * alone, so a device reaches the restore sample with the sign that cancels its density at 2 kHz,
@@ -186,16 +218,16 @@ let n = length(frequency)
 let fa = frequency[0,n-2]
 let fb = frequency[1,n-1]
 let omega1 = 2*pi*(59 - 12)*$clock
-let omega2 = 2*pi*(59 - 30)*$clock
-let omega3 = 2*pi*(30 - 12)*$clock
+let omega2 = 2*pi*(59 - 31)*$clock
+let omega3 = 2*pi*(31 - 12)*$clock
 
 * line devices (group 1), amplifier and bias chain (group 2)
 * cross1 pairs the read with autozero, cross2 the read with restore, cross3 autozero with restore.
 * The reference devices of jamdel_bias reach the line sink and the amplifier's tail with opposite
 * signs, so each schematic device gets its own sign. The amplifier, the switches and the rest of
 * the pixel share one sign, which cancels their slow noise to within a few percent.
-set line_devices = ( xpixel.xfollow2.msky130_fd_pr__nfet_01v8_lvt xpixel.xselect2.msky130_fd_pr__nfet_01v8_lvt xbias.xsink2c.msky130_fd_pr__nfet_01v8 xbias.xsink2.msky130_fd_pr__nfet_01v8 )
-set bias_devices = ( xbias.xrefc.msky130_fd_pr__nfet_01v8 xbias.xref.msky130_fd_pr__nfet_01v8 xbias.xpref.msky130_fd_pr__nfet_01v8 xbias.xpdiode.msky130_fd_pr__pfet_01v8 xbias.xpcascode.msky130_fd_pr__pfet_01v8 xbias.xcascode.msky130_fd_pr__nfet_01v8 xbias.xampc.msky130_fd_pr__nfet_01v8 xbias.xamp.msky130_fd_pr__nfet_01v8 xbias.xsink1c.msky130_fd_pr__nfet_01v8 xbias.xsink1.msky130_fd_pr__nfet_01v8 )
+set line_devices = ( onoise.m.xpixel.xfollow2.msky130_fd_pr__nfet_01v8_lvt onoise.m.xpixel.xselect2.msky130_fd_pr__nfet_01v8_lvt onoise.m.xbias.xsink2a.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xsink2b.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xsink2c.msky130_fd_pr__nfet_01v8 )
+set bias_devices = ( onoise.m.xbias.xrefc.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xref.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xpref.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xpdiode.msky130_fd_pr__pfet_01v8 onoise.m.xbias.xpcascode.msky130_fd_pr__pfet_01v8 onoise.m.xbias.xcascode.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xampc.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp1.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp2.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp3.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp4.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp5.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp6.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp7.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp8.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xamp9.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xsink1a.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xsink1b.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xsink1c.msky130_fd_pr__nfet_01v8 )
 let listed_autozero = 0*frequency
 let listed_restore = 0*frequency
 let listed_read = 0*frequency
@@ -212,7 +244,7 @@ foreach group 1 2
   foreach device $devices
     let autozero = v("$autozero_plot$prefix$device")*to_input
     let restore = v("$restore_plot$prefix$device")*to_input
-    let read = v("onoise.m.$device")/$gain
+    let read = v("$device")/$gain
     let sign = 1
     if abs(read[0] - abs(autozero[0] - restore[0])) lt abs(read[0] - autozero[0] - restore[0])
       let sign = -1
@@ -233,10 +265,10 @@ end
 let excluded_autozero = 0*frequency
 let excluded_restore = 0*frequency
 let excluded_read = 0*frequency
-foreach device xpixel.xwriten.msky130_fd_pr__nfet_01v8_lvt xpixel.xwritep.msky130_fd_pr__pfet_01v8_lvt xswitches.xautozero.msky130_fd_pr__nfet_01v8 xswitches.xrestore.msky130_fd_pr__nfet_01v8
+foreach device onoise.m.xpixel.xwriten.msky130_fd_pr__nfet_01v8_lvt onoise.m.xpixel.xwritep.msky130_fd_pr__pfet_01v8_lvt onoise.m.xswitches.xautozero.msky130_fd_pr__nfet_01v8 onoise.m.xswitches.xrestore.msky130_fd_pr__nfet_01v8
   let excluded_autozero = excluded_autozero + (v("$autozero_plot$prefix$device")*to_input)^2
   let excluded_restore = excluded_restore + (v("$restore_plot$prefix$device")*to_input)^2
-  let excluded_read = excluded_read + (v("onoise.m.$device")/$gain)^2
+  let excluded_read = excluded_read + (v("$device")/$gain)^2
 end
 let autozero = (v("$autozero_plot$spectrum")*to_input)^2 - listed_autozero - excluded_autozero
 let restore = (v("$restore_plot$spectrum")*to_input)^2 - listed_restore - excluded_restore
@@ -278,6 +310,11 @@ let input_cap_uv = 1e6*sqrt($kt*$c_sum)/$c_in
 let restore_uv = 1e6*sqrt($kt*$c_inn)/$c_in
 let noise_uv = sqrt(write_pixel_uv^2 + write_amplifier_uv^2 + read_uv^2 + amplifier_uv^2 + reset_uv^2 + store_uv^2 + input_cap_uv^2 + restore_uv^2)
 print write_pixel_uv write_amplifier_uv read_uv amplifier_uv reset_uv store_uv input_cap_uv restore_uv
+
+* write-back at each load
+let write_loaded_uv = 1e6*sqrt($write_w)
+let write_unloaded_uv = 1e6*sqrt($write_u)
+print write_loaded_uv write_unloaded_uv
 
 * the total is printed only from a write loop that has settled and an amplifier inside its range
 if $settled lt 1e-3 & $held gt 0.35 & $held lt 1.3

@@ -1,15 +1,18 @@
 jamdel ripple bench
 
 .include cells/jamdel_column.spice
-.include benches/sequencer_drive.spice
+.include benches/end_rows_drive.spice
 .include benches/column_fixture.spice
 
 .model jamdel_sequencer_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/sequencer/jamdel_sequencer.vvp" "+first_row=0" "+last_row=0" "+frame_clocks=214"]
 
-* 20 mV at 1 MHz from frame 3 on
+* 20 mV at 1 MHz from 37 us before frame 2, after the held output of frame 1
 * a frame is 52.246 us, so the ripple phase moves by 89 degrees from one frame to the next
-vdd avdd 0 sin({vdd} 0.02 1meg {clock+3*214*clock})
+* The start lies a whole number of periods before frame 2, so frames 3 to 6 see the phases that
+* frames 4 to 7 saw when the ripple started with frame 3, and the pixel well filter has settled
+* before the first write under ripple.
+vdd avdd 0 sin({vdd} 0.02 1meg {clock+2*214*clock-37u})
 
 * photocurrents, ten times 568 pA
 ipd0 pd0 0 5.68n
@@ -45,12 +48,17 @@ ipd29 pd29 0 5.68n
 ipd30 pd30 0 5.68n
 ipd31 pd31 0 5.68n
 
-.ic v(pd0)=1.25
+* reference frame
+* Row 0 first leaves reset half a clock into its slot and integrates 26.5 clocks to its first
+* write. This pulse adds the charge of the other 177.5 clocks of a frame in clocks 1 and 2, and
+* frame 0 is then a full frame. The store starts near its written level.
+icharge0 pd0 0 pulse(0 {5.68n*177.5/2} {2*clock} 1n 1n {2*clock-1n} 1)
+.ic v(pd0)={reset_level} v(xcolumn.xpixel0.store)={reset_level-5.68n*204*clock/photodiode_capacitance}
 
 .control
 set num_threads=1
 save v(out) v(vout_ref)
-tran 50n 381u
+tran 50n 329u
 let diff = v(vout_ref) - v(out)
 write ripple.raw diff
 .endc

@@ -1,4 +1,5 @@
 * row and phase drive of the column, from the sequencer rtl through kit inverters
+* jamdel_row_drive drives row 0 and the phases alone, for benches of one row
 * the bench defines the model jamdel_sequencer_rtl (d_cosim, ivlng) with the image and its plusargs
 * the image runs once in an ngspice process, so a deck that uses it holds exactly one analysis
 
@@ -45,23 +46,100 @@ asequencer [reset_n clk] [rst_n31_logic rst_n30_logic rst_n29_logic rst_n28_logi
 + autozero_logic writeback_logic restore_logic amplify_logic]
 + jamdel_sequencer_rtl
 
+* first release of each row
+* A row leaves reset for its first frame half a clock after its select first rises, when its first
+* follower's source has settled on the line. Released with the first clock edge, the source would
+* fall from where it floats in reset and couple about 1.3 mV into pd that a regular frame never
+* sees. The row then integrates like any frame from a release with its select on, and a bench can
+* use its first write as a reference. Later frames pass the sequencer's rst_n unchanged.
+aone one drive_one
+.model drive_one d_pullup
+.model drive_selected d_dff clk_delay={clock/2} rise_delay=1e-12 fall_delay=1e-12 ic=0
+.model drive_release d_and rise_delay=1e-12 fall_delay=1e-12
+aselected0 one select0_logic NULL NULL selected0 NULL drive_selected
+aselected1 one select1_logic NULL NULL selected1 NULL drive_selected
+aselected2 one select2_logic NULL NULL selected2 NULL drive_selected
+aselected3 one select3_logic NULL NULL selected3 NULL drive_selected
+aselected4 one select4_logic NULL NULL selected4 NULL drive_selected
+aselected5 one select5_logic NULL NULL selected5 NULL drive_selected
+aselected6 one select6_logic NULL NULL selected6 NULL drive_selected
+aselected7 one select7_logic NULL NULL selected7 NULL drive_selected
+aselected8 one select8_logic NULL NULL selected8 NULL drive_selected
+aselected9 one select9_logic NULL NULL selected9 NULL drive_selected
+aselected10 one select10_logic NULL NULL selected10 NULL drive_selected
+aselected11 one select11_logic NULL NULL selected11 NULL drive_selected
+aselected12 one select12_logic NULL NULL selected12 NULL drive_selected
+aselected13 one select13_logic NULL NULL selected13 NULL drive_selected
+aselected14 one select14_logic NULL NULL selected14 NULL drive_selected
+aselected15 one select15_logic NULL NULL selected15 NULL drive_selected
+aselected16 one select16_logic NULL NULL selected16 NULL drive_selected
+aselected17 one select17_logic NULL NULL selected17 NULL drive_selected
+aselected18 one select18_logic NULL NULL selected18 NULL drive_selected
+aselected19 one select19_logic NULL NULL selected19 NULL drive_selected
+aselected20 one select20_logic NULL NULL selected20 NULL drive_selected
+aselected21 one select21_logic NULL NULL selected21 NULL drive_selected
+aselected22 one select22_logic NULL NULL selected22 NULL drive_selected
+aselected23 one select23_logic NULL NULL selected23 NULL drive_selected
+aselected24 one select24_logic NULL NULL selected24 NULL drive_selected
+aselected25 one select25_logic NULL NULL selected25 NULL drive_selected
+aselected26 one select26_logic NULL NULL selected26 NULL drive_selected
+aselected27 one select27_logic NULL NULL selected27 NULL drive_selected
+aselected28 one select28_logic NULL NULL selected28 NULL drive_selected
+aselected29 one select29_logic NULL NULL selected29 NULL drive_selected
+aselected30 one select30_logic NULL NULL selected30 NULL drive_selected
+aselected31 one select31_logic NULL NULL selected31 NULL drive_selected
+arelease0 [rst_n0_logic selected0] rst_n0_released drive_release
+arelease1 [rst_n1_logic selected1] rst_n1_released drive_release
+arelease2 [rst_n2_logic selected2] rst_n2_released drive_release
+arelease3 [rst_n3_logic selected3] rst_n3_released drive_release
+arelease4 [rst_n4_logic selected4] rst_n4_released drive_release
+arelease5 [rst_n5_logic selected5] rst_n5_released drive_release
+arelease6 [rst_n6_logic selected6] rst_n6_released drive_release
+arelease7 [rst_n7_logic selected7] rst_n7_released drive_release
+arelease8 [rst_n8_logic selected8] rst_n8_released drive_release
+arelease9 [rst_n9_logic selected9] rst_n9_released drive_release
+arelease10 [rst_n10_logic selected10] rst_n10_released drive_release
+arelease11 [rst_n11_logic selected11] rst_n11_released drive_release
+arelease12 [rst_n12_logic selected12] rst_n12_released drive_release
+arelease13 [rst_n13_logic selected13] rst_n13_released drive_release
+arelease14 [rst_n14_logic selected14] rst_n14_released drive_release
+arelease15 [rst_n15_logic selected15] rst_n15_released drive_release
+arelease16 [rst_n16_logic selected16] rst_n16_released drive_release
+arelease17 [rst_n17_logic selected17] rst_n17_released drive_release
+arelease18 [rst_n18_logic selected18] rst_n18_released drive_release
+arelease19 [rst_n19_logic selected19] rst_n19_released drive_release
+arelease20 [rst_n20_logic selected20] rst_n20_released drive_release
+arelease21 [rst_n21_logic selected21] rst_n21_released drive_release
+arelease22 [rst_n22_logic selected22] rst_n22_released drive_release
+arelease23 [rst_n23_logic selected23] rst_n23_released drive_release
+arelease24 [rst_n24_logic selected24] rst_n24_released drive_release
+arelease25 [rst_n25_logic selected25] rst_n25_released drive_release
+arelease26 [rst_n26_logic selected26] rst_n26_released drive_release
+arelease27 [rst_n27_logic selected27] rst_n27_released drive_release
+arelease28 [rst_n28_logic selected28] rst_n28_released drive_release
+arelease29 [rst_n29_logic selected29] rst_n29_released drive_release
+arelease30 [rst_n30_logic selected30] rst_n30_released drive_release
+arelease31 [rst_n31_logic selected31] rst_n31_released drive_release
+
 * inverter inputs
 * write_n comes inverted, so every logic output is 0 in reset and the operating point holds the reset levels
-adac_low [rst_n0_logic rst_n1_logic rst_n2_logic rst_n3_logic rst_n4_logic rst_n5_logic rst_n6_logic
-+ rst_n7_logic rst_n8_logic rst_n9_logic rst_n10_logic rst_n11_logic rst_n12_logic rst_n13_logic
-+ rst_n14_logic rst_n15_logic rst_n16_logic rst_n17_logic rst_n18_logic rst_n19_logic rst_n20_logic
-+ rst_n21_logic rst_n22_logic rst_n23_logic rst_n24_logic rst_n25_logic rst_n26_logic rst_n27_logic
-+ rst_n28_logic rst_n29_logic rst_n30_logic rst_n31_logic select0_logic select1_logic select2_logic
-+ select3_logic select4_logic select5_logic select6_logic select7_logic select8_logic select9_logic
-+ select10_logic select11_logic select12_logic select13_logic select14_logic select15_logic
-+ select16_logic select17_logic select18_logic select19_logic select20_logic select21_logic
-+ select22_logic select23_logic select24_logic select25_logic select26_logic select27_logic
-+ select28_logic select29_logic select30_logic select31_logic write0_logic write1_logic write2_logic
-+ write3_logic write4_logic write5_logic write6_logic write7_logic write8_logic write9_logic
-+ write10_logic write11_logic write12_logic write13_logic write14_logic write15_logic write16_logic
-+ write17_logic write18_logic write19_logic write20_logic write21_logic write22_logic write23_logic
-+ write24_logic write25_logic write26_logic write27_logic write28_logic write29_logic write30_logic
-+ write31_logic autozero_logic writeback_logic restore_logic amplify_logic]
+adac_low [rst_n0_released rst_n1_released rst_n2_released rst_n3_released rst_n4_released
++ rst_n5_released rst_n6_released rst_n7_released rst_n8_released rst_n9_released rst_n10_released
++ rst_n11_released rst_n12_released rst_n13_released rst_n14_released rst_n15_released
++ rst_n16_released rst_n17_released rst_n18_released rst_n19_released rst_n20_released
++ rst_n21_released rst_n22_released rst_n23_released rst_n24_released rst_n25_released
++ rst_n26_released rst_n27_released rst_n28_released rst_n29_released rst_n30_released
++ rst_n31_released select0_logic select1_logic select2_logic select3_logic select4_logic
++ select5_logic select6_logic select7_logic select8_logic select9_logic select10_logic
++ select11_logic select12_logic select13_logic select14_logic select15_logic select16_logic
++ select17_logic select18_logic select19_logic select20_logic select21_logic select22_logic
++ select23_logic select24_logic select25_logic select26_logic select27_logic select28_logic
++ select29_logic select30_logic select31_logic write0_logic write1_logic write2_logic write3_logic
++ write4_logic write5_logic write6_logic write7_logic write8_logic write9_logic write10_logic
++ write11_logic write12_logic write13_logic write14_logic write15_logic write16_logic write17_logic
++ write18_logic write19_logic write20_logic write21_logic write22_logic write23_logic write24_logic
++ write25_logic write26_logic write27_logic write28_logic write29_logic write30_logic write31_logic
++ autozero_logic writeback_logic restore_logic amplify_logic]
 + [rst_n0_bar rst_n1_bar rst_n2_bar rst_n3_bar rst_n4_bar rst_n5_bar rst_n6_bar rst_n7_bar
 + rst_n8_bar rst_n9_bar rst_n10_bar rst_n11_bar rst_n12_bar rst_n13_bar rst_n14_bar rst_n15_bar
 + rst_n16_bar rst_n17_bar rst_n18_bar rst_n19_bar rst_n20_bar rst_n21_bar rst_n22_bar rst_n23_bar
@@ -225,4 +303,64 @@ xinv_autozero autozero_bar avss avss avdd avdd autozero sky130_fd_sc_hd__inv_1
 xinv_writeback writeback_bar avss avss avdd avdd writeback sky130_fd_sc_hd__inv_1
 xinv_restore restore_bar avss avss avdd avdd restore sky130_fd_sc_hd__inv_1
 xinv_amplify amplify_bar avss avss avdd avdd amplify sky130_fd_sc_hd__inv_1
+.ends
+
+.subckt jamdel_row_drive clock_in reset_in rst_n0 select0 write0 write_n0 autozero writeback restore
++ amplify avdd avss
+
+* clock and reset
+abridge [clock_in reset_in] [clk reset_n] drive_input
+.model drive_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+
+* sequencer, rows 1 to 31 left open
+asequencer [reset_n clk] [rst_n31_logic rst_n30_logic rst_n29_logic rst_n28_logic rst_n27_logic
++ rst_n26_logic rst_n25_logic rst_n24_logic rst_n23_logic rst_n22_logic rst_n21_logic rst_n20_logic
++ rst_n19_logic rst_n18_logic rst_n17_logic rst_n16_logic rst_n15_logic rst_n14_logic rst_n13_logic
++ rst_n12_logic rst_n11_logic rst_n10_logic rst_n9_logic rst_n8_logic rst_n7_logic rst_n6_logic
++ rst_n5_logic rst_n4_logic rst_n3_logic rst_n2_logic rst_n1_logic rst_n0_logic select31_logic
++ select30_logic select29_logic select28_logic select27_logic select26_logic select25_logic
++ select24_logic select23_logic select22_logic select21_logic select20_logic select19_logic
++ select18_logic select17_logic select16_logic select15_logic select14_logic select13_logic
++ select12_logic select11_logic select10_logic select9_logic select8_logic select7_logic
++ select6_logic select5_logic select4_logic select3_logic select2_logic select1_logic select0_logic
++ write31_logic write30_logic write29_logic write28_logic write27_logic write26_logic write25_logic
++ write24_logic write23_logic write22_logic write21_logic write20_logic write19_logic write18_logic
++ write17_logic write16_logic write15_logic write14_logic write13_logic write12_logic write11_logic
++ write10_logic write9_logic write8_logic write7_logic write6_logic write5_logic write4_logic
++ write3_logic write2_logic write1_logic write0_logic write_n31_inverted write_n30_inverted
++ write_n29_inverted write_n28_inverted write_n27_inverted write_n26_inverted write_n25_inverted
++ write_n24_inverted write_n23_inverted write_n22_inverted write_n21_inverted write_n20_inverted
++ write_n19_inverted write_n18_inverted write_n17_inverted write_n16_inverted write_n15_inverted
++ write_n14_inverted write_n13_inverted write_n12_inverted write_n11_inverted write_n10_inverted
++ write_n9_inverted write_n8_inverted write_n7_inverted write_n6_inverted write_n5_inverted
++ write_n4_inverted write_n3_inverted write_n2_inverted write_n1_inverted write_n0_inverted
++ autozero_logic writeback_logic restore_logic amplify_logic]
++ jamdel_sequencer_rtl
+
+* first release of row 0, as in jamdel_drive
+aone one drive_one
+.model drive_one d_pullup
+.model drive_selected d_dff clk_delay={clock/2} rise_delay=1e-12 fall_delay=1e-12 ic=0
+.model drive_release d_and rise_delay=1e-12 fall_delay=1e-12
+aselected0 one select0_logic NULL NULL selected0 NULL drive_selected
+arelease0 [rst_n0_logic selected0] rst_n0_released drive_release
+
+* inverter inputs
+adac_low [rst_n0_released select0_logic write0_logic autozero_logic writeback_logic restore_logic
++ amplify_logic] [rst_n0_bar select0_bar write0_bar autozero_bar writeback_bar restore_bar amplify_bar]
++ drive_inverting
+adac_high [write_n0_inverted] [write_n0_bar] drive_direct
+.model drive_inverting dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n
+.model drive_direct dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+
+* line drivers
+xinv_rst_n0 rst_n0_bar avss avss avdd avdd rst_n0 sky130_fd_sc_hd__inv_1
+xinv_select0 select0_bar avss avss avdd avdd select0 sky130_fd_sc_hd__inv_1
+xinv_write0 write0_bar avss avss avdd avdd write0 sky130_fd_sc_hd__inv_1
+xinv_write_n0 write_n0_bar avss avss avdd avdd write_n0 sky130_fd_sc_hd__inv_1
+xinv_autozero autozero_bar avss avss avdd avdd autozero sky130_fd_sc_hd__inv_1
+xinv_writeback writeback_bar avss avss avdd avdd writeback sky130_fd_sc_hd__inv_1
+xinv_restore restore_bar avss avss avdd avdd restore sky130_fd_sc_hd__inv_1
+xinv_amplify amplify_bar avss avss avdd avdd amplify sky130_fd_sc_hd__inv_1
+
 .ends

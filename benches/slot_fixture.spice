@@ -22,7 +22,7 @@ vselect_bar select_bar 0 pulse({vdd} 0 {0*clock} 1n 1n {61*clock-1n} {slot})
 vwrite_bar write_bar 0 pulse({vdd} 0 {13*clock} 1n 1n {14*clock-1n} {slot})
 vautozero_bar autozero_bar 0 pulse({vdd} 0 {4*clock} 1n 1n {8*clock-1n} {slot})
 vwriteback_bar writeback_bar 0 pulse({vdd} 0 {13*clock} 1n 1n {15*clock-1n} {slot})
-vrestore_bar restore_bar 0 pulse({vdd} 0 {29*clock} 1n 1n {1*clock-1n} {slot})
+vrestore_bar restore_bar 0 pulse({vdd} 0 {29*clock} 1n 1n {2*clock-1n} {slot})
 vamplify_bar amplify_bar 0 pulse({vdd} 0 {31*clock} 1n 1n {28*clock-1n} {slot})
 xinvselect select_bar 0 0 avdd avdd select sky130_fd_sc_hd__inv_1
 xinvwrite write_bar 0 0 avdd avdd write sky130_fd_sc_hd__inv_1
@@ -52,3 +52,7 @@ cout out 0 2p
 cline1 lineout1 0 250f
 cline2 lineout2 0 250f
 cwline wline 0 300f
+
+* sum to inn route, as in the column
+cwiresum sum 0 6.5f
+cwireinn inn 0 6.5f

@@ -112,6 +112,45 @@ cline2_wb2 lineout2_wb2 0 100f
 cwline_wb2 wline_wb2 0 240f
 xpixel_wb2 pd_wb2 lineout1_wb2 lineout2_wb2 wline_wb2 avdd avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
 
+* A sampling ADC holds its capacitor off out while it converts, which overlaps write-back, so the
+* loop runs again with out at its own wiring (50 fF to the adc input).
+* write-back, store near 0.9 V, out at its own wiring
+* pd is held by a bench source, and the store settles about one follower mismatch from it
+* the open summing switch stays off here, so sum floats on C_in as in the phase
+* line loads estimate the wire and the 31 unselected rows
+iref_wb3 avdd iref_wb3 1u
+vpd_wb3 pd_wb3 0 0.9
+xbias_wb3 iref_wb3 lineout1_wb3 lineout2_wb3 ibias_wb3 avdd 0 jamdel_bias
+xamp_wb3 inp_wb3 inn_wb3 out_wb3 lineout2_wb3 sum_wb3 cf_wb3 ibias_wb3 avdd 0 jamdel_amplifier
+xswitches_wb3 0 avdd 0 0 inp_wb3 inn_wb3 forward_wb3 sum_wb3 cf_wb3 wline_wb3 lineout1_wb3 lineout2_wb3 vref vout_ref avdd 0 jamdel_switches
+xopencf_wb3 cf_wb3 vopen vout_ref 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xopen_wb3 sum_wb3 vopen lineout2_wb3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+vprobe_wb3 forward_wb3 out_wb3 dc 0 ac 1
+iprobe_wb3 0 forward_wb3 dc 0 ac 0
+cload_wb3 forward_wb3 0 50f
+cline1_wb3 lineout1_wb3 0 100f
+cline2_wb3 lineout2_wb3 0 100f
+cwline_wb3 wline_wb3 0 240f
+xpixel_wb3 pd_wb3 lineout1_wb3 lineout2_wb3 wline_wb3 avdd avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
+
+* write-back, store near 1.25 V, out at its own wiring
+* pd is held by a bench source, and the store settles about one follower mismatch from it
+* line loads estimate the wire and the 31 unselected rows
+iref_wb4 avdd iref_wb4 1u
+vpd_wb4 pd_wb4 0 1.25
+xbias_wb4 iref_wb4 lineout1_wb4 lineout2_wb4 ibias_wb4 avdd 0 jamdel_bias
+xamp_wb4 inp_wb4 inn_wb4 out_wb4 lineout2_wb4 sum_wb4 cf_wb4 ibias_wb4 avdd 0 jamdel_amplifier
+xswitches_wb4 0 avdd 0 0 inp_wb4 inn_wb4 forward_wb4 sum_wb4 cf_wb4 wline_wb4 lineout1_wb4 lineout2_wb4 vref vout_ref avdd 0 jamdel_switches
+xopencf_wb4 cf_wb4 vopen vout_ref 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xopen_wb4 sum_wb4 vopen lineout2_wb4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+vprobe_wb4 forward_wb4 out_wb4 dc 0 ac 1
+iprobe_wb4 0 forward_wb4 dc 0 ac 0
+cload_wb4 forward_wb4 0 50f
+cline1_wb4 lineout1_wb4 0 100f
+cline2_wb4 lineout2_wb4 0 100f
+cwline_wb4 wline_wb4 0 240f
+xpixel_wb4 pd_wb4 lineout1_wb4 lineout2_wb4 wline_wb4 avdd avdd avdd 0 vrst avdd 0 avdd jamdel_pixel
+
 * write gate on its own, store at 0.9 V
 iref_gate avdd iref_gate 1u
 xbias_gate iref_gate lineout1_gate lineout2_gate ibias_gate avdd 0 jamdel_bias
@@ -140,6 +179,8 @@ let tv_az4 = -v(out_az4)/v(forward_az4)
 let tv_amp = -v(out_amp)/v(forward_amp)
 let tv_wb1 = -v(out_wb1)/v(forward_wb1)
 let tv_wb2 = -v(out_wb2)/v(forward_wb2)
+let tv_wb3 = -v(out_wb3)/v(forward_wb3)
+let tv_wb4 = -v(out_wb4)/v(forward_wb4)
 
 * current injection
 alter vprobe_az1 acmag = 0
@@ -156,6 +197,10 @@ alter vprobe_wb1 acmag = 0
 alter iprobe_wb1 acmag = 1
 alter vprobe_wb2 acmag = 0
 alter iprobe_wb2 acmag = 1
+alter vprobe_wb3 acmag = 0
+alter iprobe_wb3 acmag = 1
+alter vprobe_wb4 acmag = 0
+alter iprobe_wb4 acmag = 1
 ac dec 20 10 1g
 let ti_az1 = i(vprobe_az1)/(1 - i(vprobe_az1))
 let t_az1 = (ac1.tv_az1*ti_az1 - 1)/(ac1.tv_az1 + ti_az1 + 2)
@@ -206,6 +251,20 @@ let ph_wb2 = 180 + 180*cph(t_wb2)/pi
 meas ac gain_wb2 find mag_wb2 at=10
 meas ac ugf_wb2 when mag_wb2=0
 meas ac pm_wb2 find ph_wb2 when mag_wb2=0
+let ti_wb3 = i(vprobe_wb3)/(1 - i(vprobe_wb3))
+let t_wb3 = (ac1.tv_wb3*ti_wb3 - 1)/(ac1.tv_wb3 + ti_wb3 + 2)
+let mag_wb3 = db(t_wb3)
+let ph_wb3 = 180 + 180*cph(t_wb3)/pi
+meas ac gain_wb3 find mag_wb3 at=10
+meas ac ugf_wb3 when mag_wb3=0
+meas ac pm_wb3 find ph_wb3 when mag_wb3=0
+let ti_wb4 = i(vprobe_wb4)/(1 - i(vprobe_wb4))
+let t_wb4 = (ac1.tv_wb4*ti_wb4 - 1)/(ac1.tv_wb4 + ti_wb4 + 2)
+let mag_wb4 = db(t_wb4)
+let ph_wb4 = 180 + 180*cph(t_wb4)/pi
+meas ac gain_wb4 find mag_wb4 at=10
+meas ac ugf_wb4 when mag_wb4=0
+meas ac pm_wb4 find ph_wb4 when mag_wb4=0
 
 * write gate resistance
 let zgate = -v(wline_gate)/i(vwline_gate)
@@ -217,9 +276,11 @@ let pm_amp_loops = vector(2)
 let pm_amp_loops[0] = pm_az1
 let pm_amp_loops[1] = pm_amp
 let amp_pm_deg = vecmin(pm_amp_loops)
-let pm_write_loops = vector(2)
+let pm_write_loops = vector(4)
 let pm_write_loops[0] = pm_wb1
 let pm_write_loops[1] = pm_wb2
+let pm_write_loops[2] = pm_wb3
+let pm_write_loops[3] = pm_wb4
 let write_pm_deg = vecmin(pm_write_loops)
 let gains = vector(4)
 let gains[0] = gain_az1
@@ -232,8 +293,10 @@ let autozero_ugf_mhz = ugf_az1/1e6
 let amplify_ugf_mhz = ugf_amp/1e6
 let write_low_ugf_mhz = ugf_wb1/1e6
 let write_high_ugf_mhz = ugf_wb2/1e6
+let write_low_unloaded_ugf_mhz = ugf_wb3/1e6
+let write_high_unloaded_ugf_mhz = ugf_wb4/1e6
 let second_pole_mhz = autozero_ugf_mhz*tan(pi*pm_az1/180)
 print amp_pm_deg write_pm_deg dc_gain_db gate_kohm
-print autozero_ugf_mhz amplify_ugf_mhz write_low_ugf_mhz write_high_ugf_mhz second_pole_mhz
+print autozero_ugf_mhz amplify_ugf_mhz write_low_ugf_mhz write_high_ugf_mhz write_low_unloaded_ugf_mhz write_high_unloaded_ugf_mhz second_pole_mhz
 .endc
 .end

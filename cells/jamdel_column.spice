@@ -62,6 +62,10 @@ cwireline1 lineout1 avss 100f
 cwireline2 lineout2 avss 100f
 cwirewline wline avss 100f
 * each column line runs 32 pixels of about 30 um, near 0.1 fF/um
-* sum and inn take their wiring from the amplifier's extracted layout
+cwiresum sum avss 6.5f
+cwireinn inn avss 6.5f
+* The summing node leaves the capacitor array at its east edge and inn the input pair at its
+* bottom, and the route between them through the amplify switch (at least 143 um, 12.5 fF of
+* metal3 at 0.4 um) is in neither layout. Half of it is placed on each side of the switch.
 
 .ends

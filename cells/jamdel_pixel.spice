@@ -20,9 +20,9 @@ xstore store avss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
 xwriten wline write store avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwritep wline write_n store well sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * lvt pair stays under 6.5 kOhm from 0.86 to 1.28 V at ss_cold, where standard devices are off
-* At 1.62 V the off pfet has only 0.34 V of reverse gate drive from a 1.28 V store or wline, and
-* at L = 0.35 it leaks 94 pA there at 70 C in the kit's fs corner. L = 0.5 cuts that to 3.5 pA.
-* the narrow nfet halves the n+ junction on store, which leaks 0.9 pA at 70 C with a 4 um device and its dummy
+* At 1.62 V the off pfet has only 0.34 V of reverse gate drive from a 1.28 V store or wline, so it
+* is 0.5 um long, which keeps its leakage near 3.5 pA at 70 C in the kit's fs corner.
+* the narrow nfet keeps the n+ junction on store, the main leakage at 70 C, small
 
 * half-size dummies
 xdummyn store write_n store avss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08

@@ -30,9 +30,23 @@ xline1 inp writeback_d lineout1 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xline2 inn writeback_d lineout2 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xwlinen out writeback_d wline avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 xwlinep out writeback_n wline avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-* lvt pair twice as wide as the pixel gate, so it adds little lag at the 7 MHz write-back crossover
+* wide lvt pair, so its pole with the compensation gates lies well above the 1.5 MHz crossover
 xpark wline writeback_n vout_ref avss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * wline is parked on vout_ref between writes, because a floating wline drifts to avdd through the open lvt gate and the pixels' gates then leak into every store
+
+* write-back compensation
+* About 15 pF of inverted nfet gates on wline sets the write-back loop near 1.5 MHz whether or not
+* the ADC's 2 pF hangs on out, which keeps the loop's noise down at both loads. A MOS gate gives
+* four times the capacitance of a MIM of the same area, and wline never falls below 0.8 V, so the
+* channels stay inverted.
+xcompensation1 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation2 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation3 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation4 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation5 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation6 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation7 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
+xcompensation8 avss wline avss avss sky130_fd_pr__nfet_01v8 w=16 l=16
 
 * restore
 xrestore inn restore out avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,6 +1,7 @@
 source /opt/signoff/sdc.tcl
 
-create_clock -name clk -period 244.140625 [get_ports clk]
+# 8.192 MHz for 4000 frames/s, which also covers the 4.096 MHz clock of 2000 frames/s
+create_clock -name clk -period 122.0703125 [get_ports clk]
 
 # column drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]

@@ -2,6 +2,12 @@ set build build/layout
 
 # transistor rows, top to bottom
 # island: model w l {diffusion contacts, left to right} {gates}
+# Patterns give each finger west to east, with D a dummy and | a gap between islands.
+# mirror      D AABBBBAA D, A on top1 and B on top2
+# pcascode    D | AA | BB | BB | AA | CC | E | D, A top1 to mirror, B top2 to out, C and E the vcp bias
+# tail        D | TTTTRRNNTTTT | V | D, T the tail, R the ibias diode, N and V the vbn and vcn sources
+# pair_upper  D BBAAAABB D, over
+# pair_lower  D AABBBBAA D, a common-centroid quad of A on inp and B on inn in the tail's own well
 set pmos_rows {
     {mirror avdd {
         {pfet_01v8 3 1 {avdd avdd top1 avdd top2 avdd top2 avdd top1 avdd avdd}
@@ -34,6 +40,10 @@ set pmos_rows {
     }}
 }
 
+# ncascode    D | A | B | B | A | CC | EE | F | D, A fold1 to mirror, B fold2 to out, C, E and F the bias
+# sink_upper  D AABBBBAA D, over
+# sink_lower  D BBAAAABB D, a common-centroid quad of A on fold1 and B on fold2
+# nbias       D CCPPCC D, C on nbiasc and P on vcp
 set nmos_rows {
     {ncascode avss {
         {nfet_01v8 4 1.5 {avss avss} {avss}}
@@ -70,7 +80,9 @@ set trunks {
 set ports {avdd top ibias top out top inp bottom inn bottom avss bottom}
 
 # capacitor array, 5 x 5 units
-# A 10 um pitch keeps each bottom plate 1.34 um from the next unit's cap (capm.11).
+# C_f is the centre unit, the 8 C_in units surround it and the 16 dummies form the outer ring.
+# A 10 um pitch keeps each bottom plate 1.34 um from the next unit's cap (capm.11). In y, 9 um
+# leaves 0.5 um (met4.2) between the summing-node rows and the met4 of the bottom plate contacts.
 set unit_size 6.92
 set pitch_x 10.0
 set pitch_y 9.0
@@ -85,23 +97,29 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# 0.17 um contact (mcon.1), met1 enclosing it by 0.045 um and by 0.06 um at the ends (met1.4, met1.5)
 proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
 }
 
+# Magic draws via1 0.26 um wide, the cut with its via.4a enclosure. The pads add 0.05 um along the
+# stub on met1 and along the bus on met2 (via.5a, met2.5).
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
 }
 
+# 0.28 um in Magic (via2.1a with via2.4), the met2 pad adding 0.06 um along the bus (via2.4a) and the
+# met3 pad 0.06 um all round (met3.4)
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# 0.32 um in Magic (via3.1 with via3.4), with 0.4 um pads on met3 and met4 (via3.5, met4.3)
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -113,6 +131,8 @@ proc via3 {x y} {
 proc generate {device params x y} {
     box values 0 0 0 0
     sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+
+    # the largest device fits within 90 um of the origin, where nothing else is drawn
     box values [at -90] [at -90] [at 90] [at 90]
     select area *
     move e [format %.3fum $x]
@@ -120,11 +140,15 @@ proc generate {device params x y} {
     select clear
 }
 
+# Each finger takes its gate length and one 0.29 um contact strip, twice the generator's 0.145 um
+# from gate to contact centre (gate_to_diffcont), and the island takes one strip more.
 proc island_half {island} {
     lassign $island model w l contacts gates
     return [expr {[llength $gates] * ($l + 0.29) / 2.0 + 0.145}]
 }
 
+# Islands are 0.6 um apart and 0.9 um from the ring's centre line at each end, clear of the
+# 0.27 um diffusion spacing (diff/tap.3).
 proc row_width {row} {
     set width 1.2
     foreach island [lindex $row 2] {
@@ -139,6 +163,10 @@ proc draw_row {row side x0 ytop} {
     lassign $row name well islands
     set pmos [string match p* [lindex $islands 0 0]]
     # gate to poly contact, and gate centre above the generator's origin with the contact below
+    # The contact's edge keeps 0.235 um from p-diffusion (licon.9 with psdm.5a) and 0.19 um from
+    # n-diffusion (licon.14). The generator centres the device from 0.13 um above the diffusion
+    # (poly.8) down to 0.165 um below the contact's centre, so the gate centre sits half the
+    # difference above the origin.
     set poly_contact [expr {$pmos ? 0.32 : 0.275}]
     set gate_offset [expr {$pmos ? 0.18 : 0.155}]
 
@@ -154,6 +182,8 @@ proc draw_row {row side x0 ytop} {
     }
 
     # heights above the diffusion bottom
+    # The ring runs 0.85 um beyond the widest diffusion (diff/tap.3) and beyond the gate contacts
+    # (licon.14, licon.9, poly.5). Buses start 0.8 um past the ring at a 0.5 um pitch (met2.2).
     set ring_top [expr {$widest + 0.85}]
     set ring_bottom [expr {-$poly_contact - 0.85}]
     set top [expr {$ring_top + 0.8 + 0.5 * [llength $drains]}]
@@ -170,6 +200,8 @@ proc draw_row {row side x0 ytop} {
         set xc [expr {$x + $half}]
         generate sky130_fd_pr__$model [list w $w l $l nf $nf guard 0 topc 0 botc 1] \
             $xc [expr {$base + $w / 2.0 - $gate_offset}]
+
+        # stub ends, 0.2 um inside each drain contact's met1 and on each poly contact
         for {set j 0} {$j <= $nf} {incr j} {
             lappend stubs [list drain [lindex $contacts $j] \
                 [expr {$xc + ($j - $nf / 2.0) * $pitch}] [expr {$base + $w - 0.2}]]
@@ -180,6 +212,8 @@ proc draw_row {row side x0 ytop} {
         }
         set x [expr {$x + 2 * $half + 0.6}]
     }
+
+    # ring line 0.9 um past the last island, as at the first
     set x1 [expr {$x + 0.3}]
 
     # tap ring
@@ -196,6 +230,7 @@ proc draw_row {row side x0 ytop} {
     sky130::guard_ring [expr {$x1 - $x0}] [expr {$yt - $yb}] [dict merge $sky130::ruleset $ring_params]
 
     # stubs, with the ring tied where its own net crosses it
+    # Each stub is as wide as the via1 pad and ends flush with it.
     set spans {}
     foreach stub $stubs {
         lassign $stub kind net x y
@@ -221,11 +256,14 @@ proc draw_row {row side x0 ytop} {
             via2 $x $bus
             dict lappend buses [list $side $net] $bus
         }
+
+        # 0.3 um buses, reaching over the end pads
         set west [tcl::mathfunc::min {*}$xs]
         set east [tcl::mathfunc::max {*}$xs]
         rect m2 [expr {$west - 0.2}] [expr {$bus - 0.15}] [expr {$east + 0.2}] [expr {$bus + 0.15}]
     }
     # rows of one well are placed so that their wells join
+    # The well reaches 0.5 um past the row on every side, so rows 1 um apart share it.
     set bottom [expr {$base + $ring_bottom - 0.8 - 0.5 * [llength $gates]}]
     if {$pmos} {
         rect nwell [expr {$x0 - 0.5}] [expr {$bottom - 0.5}] [expr {$x1 + 0.5}] [expr {$ytop + 0.5}]
@@ -234,7 +272,8 @@ proc draw_row {row side x0 ytop} {
 }
 
 # one 100 fF unit with its centre at x y
-# The generator centres the cap together with its bottom plate contact, which lies to the east.
+# The generator centres the cap together with its bottom plate contact, which lies to the east, so
+# it is placed 0.73 um east of the unit's centre.
 proc unit {x y} {
     global unit_size
     generate sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size] [expr {$x + 0.73}] $y
@@ -245,6 +284,8 @@ drc off
 snap internal
 
 # channel
+# The channel at x = 200 um and the rows from y = 500 um stay clear of the generators' box at the
+# origin. Trunks are 0.4 um wide at a 0.9 um pitch (met3.2) and 0.6 um in from the channel's sides.
 set trunk_x {}
 set buses {}
 set channel 200.0
@@ -258,11 +299,12 @@ dict for {side nets} $trunks {
 set channel_east [expr {$x - 0.3}]
 
 # pmos column west of the channel, nmos column east of it
+# Both columns keep 1 um from the channel and 1 um between rows.
 set y_pmos 500.0
 set well avdd
 foreach row $pmos_rows {
     if {[lindex $row 1] ne $well} {
-        # wells of different nets stay 1.27 um apart
+        # wells of different nets stay 1.27 um apart (nwell.2a)
         set y_pmos [expr {$y_pmos - 2.0}]
         set well [lindex $row 1]
     }
@@ -277,6 +319,13 @@ foreach row $nmos_rows {
 set y_rows [expr {min($y_pmos, $y_nmos)}]
 
 # capacitor array east of the rows, C_f at the centre
+# The avss bus runs 1.5 um below the lowest row. The first column sits 7 um east of the nmos rows,
+# so the plates keep 3.3 um from them, and the first row 4.5 um above the bus, which keeps the bus
+# via2 0.94 um from the corner cap (capm.8).
+# On an active unit the via2 sits between the cap's edge and the plate's via3 column, 0.44 um from
+# the cap (capm.8), and 1 um met4 straps run from the top plate to the summing-node rows. On a dummy,
+# met4 runs from the top plate onto the via3 column, and 4 um met3 links reach 0.12 to 0.16 um into
+# the plates of the next ring units.
 set avss_y [expr {$y_rows - 0.5}]
 set ax [expr {$east + 7.0}]
 set ay [expr {$avss_y + 4.5}]
@@ -307,9 +356,12 @@ set x3 [expr {$ax + 3 * $pitch_x}]
 set y1 [expr {$ay + $pitch_y}]
 set y2 [expr {$ay + 2 * $pitch_y}]
 set y3 [expr {$ay + 3 * $pitch_y}]
+
+# port edge 1.1 um east of the last column's plate contacts, with 0.4 um label boxes inside it
 set xe [expr {$ax + 4 * $pitch_x + 6.2}]
 
 # summing node, top plates
+# 0.8 um met4 rows between the unit rows, covering the straps of columns 1 to 3
 for {set r 0} {$r < 4} {incr r} {
     set yc [expr {$ay + $r * $pitch_y + $pitch_y / 2.0}]
     rect m4 [expr {$x1 - 0.5}] [expr {$yc - 0.4}] [expr {$x3 + 0.5}] [expr {$yc + 0.4}]
@@ -320,6 +372,7 @@ box values [at [expr {$xe - 0.4}]] [at [expr {$yc - 0.4}]] [at $xe] [at [expr {$
 label sum c metal4
 
 # input plates
+# 0.4 um met2 through the C_in via2s, a frame round the centre unit
 rect m2 [expr {$x1 + 3.8}] [expr {$y1 - 0.2}] $xe [expr {$y1 + 0.2}]
 rect m2 [expr {$x1 + 3.8}] [expr {$y3 - 0.2}] [expr {$x3 + 4.2}] [expr {$y3 + 0.2}]
 rect m2 [expr {$x1 + 3.8}] [expr {$y1 - 0.2}] [expr {$x1 + 4.2}] [expr {$y3 + 0.2}]
@@ -328,6 +381,8 @@ box values [at [expr {$xe - 0.4}]] [at [expr {$y1 - 0.2}]] [at $xe] [at [expr {$
 label cin c metal2
 
 # feedback plate, out under the array on metal1
+# The C_in frame encloses the centre via2 on met2, so cf drops to met1 through a via1 set 0.8 um east
+# of the via2 rather than stacked on it.
 set xf [expr {$ax + 2 * $pitch_x + 4.0}]
 rect m2 [expr {$xf - 0.2}] [expr {$y2 - 0.15}] [expr {$xf + 1.0}] [expr {$y2 + 0.15}]
 via1 [expr {$xf + 0.8}] $y2
@@ -336,6 +391,7 @@ box values [at [expr {$xe - 0.4}]] [at [expr {$y2 - 0.2}]] [at $xe] [at [expr {$
 label cf c metal1
 
 # dummy ring to avss
+# met3 from the bus 0.26 um into the corner dummy's plate
 set x [dict get $trunk_x east avss]
 via2 $x $avss_y
 via2 $ax $avss_y
@@ -344,6 +400,7 @@ rect m3 [expr {$ax - 0.2}] [expr {$avss_y - 0.2}] [expr {$ax + 0.2}] [expr {$ay 
 dict lappend buses {east avss} $avss_y
 
 # jumpers between the two trunks of a net
+# 1 um above the rows, 0.4 um wide at a 0.8 um pitch (met4.2)
 set y 501.0
 foreach net [dict get $trunks west] {
     if {$net in [dict get $trunks east]} {
@@ -359,6 +416,7 @@ foreach net [dict get $trunks west] {
 }
 
 # trunks, with the ports at the top and bottom edges
+# The top edge lies 1.8 um above the last jumper and the bottom edge 1 um below the avss bus.
 set edges [dict create top [expr {$y + 1.0}] bottom [expr {$avss_y - 1.0}]]
 dict for {key heights} $buses {
     lassign $key side net
@@ -381,6 +439,7 @@ dict for {key heights} $buses {
 }
 
 # lower left corner to the origin
+# The selection runs from 0.5 um outside the corner to 1 mm beyond it.
 select top cell
 lassign [box values] llx lly
 box values [expr {$llx - 100}] [expr {$lly - 100}] [expr {$llx + 200000}] [expr {$lly + 200000}]

@@ -2,10 +2,12 @@ SEQUENCER_BUILD := build/sequencer
 SEQUENCER_RTL := rtl/jamdel_sequencer.sv
 SEQUENCER_MODEL := model/jamdel_column.sv model/jamdel_column_system.sv
 SEQUENCER_IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+SEQUENCER_FLOW := build/flow
+SEQUENCER_ROUTED := $(SEQUENCER_FLOW)/results/sky130hd/jamdel_sequencer/base
+SEQUENCER_FLOW_SOURCES := $(SEQUENCER_RTL) flow/sequencer.sdc flow/sequencer_config.mk flow/sequencer_post_cts.tcl
 
 IVERILOG ?= iverilog
 VVP ?= vvp
-YOSYS ?= yosys
 
 .PHONY: sequencer sequencer-image sequencer-netlist sequencer-test sequencer-hazards sequencer-flow
 
@@ -13,17 +15,25 @@ sequencer: sequencer-image sequencer-netlist $(SEQUENCER_BUILD)/jamdel_column_st
 
 sequencer-image: $(SEQUENCER_BUILD)/jamdel_sequencer.vvp
 
-sequencer-netlist: $(SEQUENCER_BUILD)/jamdel_sequencer_mapped.spice
+sequencer-netlist: $(SEQUENCER_BUILD)/jamdel_sequencer_final.spice
+
+sequencer-flow: $(SEQUENCER_FLOW)/sources.sha256
 
 # cosimulation image for d_cosim
 $(SEQUENCER_BUILD)/jamdel_sequencer.vvp: $(SEQUENCER_RTL) rtl/jamdel_sequencer_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) $(SEQUENCER_IVERILOG_FLAGS) -s jamdel_sequencer_cosim -o $@ $^
 
-# kit cell netlist
-$(SEQUENCER_BUILD)/jamdel_sequencer_mapped.spice: $(SEQUENCER_RTL) flow/sequencer_map.tcl
+# stock OpenROAD flow at the slow and fast corners
+# It runs here, once, before sign-off. The flow bench reads its results and the power benches
+# simulate its routed netlist.
+$(SEQUENCER_FLOW)/sources.sha256: $(SEQUENCER_FLOW_SOURCES) flow/sequencer_flow.tcl
+	tclsh flow/sequencer_flow.tcl build
+
+# routed netlist in transistors
+$(SEQUENCER_BUILD)/jamdel_sequencer_final.spice: $(SEQUENCER_FLOW)/sources.sha256 flow/sequencer_spice.tcl signoff/jamdel.toml
 	mkdir -p $(@D)
-	$(YOSYS) -q -l $(SEQUENCER_BUILD)/sequencer_map.log -c flow/sequencer_map.tcl
+	tclsh flow/sequencer_spice.tcl $(SEQUENCER_ROUTED)/6_final.v $(SEQUENCER_ROUTED)/6_final.spef $@
 
 # testbenches
 $(SEQUENCER_BUILD)/jamdel_sequencer_tb.vvp: $(SEQUENCER_RTL) tests/sequencer/jamdel_sequencer_tb.sv
@@ -51,10 +61,6 @@ sequencer-test: $(SEQUENCER_BUILD)/jamdel_sequencer_tb.vvp $(SEQUENCER_BUILD)/ja
 	grep -q '^unknown_outputs = 0$$' $(SEQUENCER_BUILD)/jamdel_sequencer_tb.log || status=1; \
 	exit $$status
 
-# row lines of the mapped netlist
-sequencer-hazards: $(SEQUENCER_BUILD)/jamdel_sequencer_mapped.spice
+# row lines of the routed netlist
+sequencer-hazards: $(SEQUENCER_BUILD)/jamdel_sequencer_final.spice
 	python3 tests/sequencer/row_line_hazards.py $<
-
-# stock OpenROAD flow at the slow and fast corners
-sequencer-flow:
-	tclsh flow/sequencer_flow.tcl

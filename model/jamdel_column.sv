@@ -17,20 +17,23 @@ module jamdel_column_model (
 
     localparam realtime time_step = 5ns;
 
+    // tt figures of the model bench
+    `include "jamdel_column_typical.svh"
+
     // parameters in SI units
     // droop_rate is the held store's rate of change, negative for a store that falls.
-    real photodiode_capacitance = 789e-15;
-    real reset_level = 1.25;
-    real follower1_gain = 0.86;
-    real follower1_shift = 0.79;
-    real follower2_gain = 0.86;
-    real follower2_shift = 0.79;
-    real writeback_residue = 0.0;
-    real droop_rate = 0.0;
-    real amplifier_gain = 7.96;
-    real output_offset = 0.0;
-    real settling_time_constant = 150e-9;
-    real slew_rate = 2e6;
+    real photodiode_capacitance = typical_photodiode_capacitance;
+    real reset_level = typical_reset_level;
+    real follower1_gain = typical_follower1_gain;
+    real follower1_shift = typical_follower1_shift;
+    real follower2_gain = typical_follower2_gain;
+    real follower2_shift = typical_follower2_shift;
+    real writeback_residue = typical_writeback_residue;
+    real droop_rate = typical_droop_rate;
+    real amplifier_gain = typical_amplifier_gain;
+    real output_offset = typical_output_offset;
+    real settling_time_constant = typical_settling_time_constant;
+    real slew_rate = typical_slew_rate;
     real vout_ref = 0.8;
     real vref = 0.5;
 

@@ -97,7 +97,7 @@ module jamdel_sequencer (
             reset_on    <= next_reading && next_phase >= 6'd33 && next_phase <= 6'd36;
             autozero    <= next_reading && next_phase >= 6'd4 && next_phase <= 6'd11;
             writeback   <= next_reading && next_phase >= 6'd13 && next_phase <= 6'd27;
-            restore     <= next_reading && next_phase == 6'd29;
+            restore     <= next_reading && next_phase >= 6'd29 && next_phase <= 6'd30;
             amplify     <= next_reading && next_phase >= 6'd31 && next_phase <= 6'd58;
         end
     end

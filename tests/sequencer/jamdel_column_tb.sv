@@ -13,7 +13,7 @@ module jamdel_column_tb;
     // phase table, first and last clock of each line in its slot
     string line_name [7] = '{"select", "autozero", "writeback", "write", "restore", "amplify", "reset"};
     int first_clock [7] = '{0, 4, 13, 13, 29, 31, 33};
-    int last_clock [7] = '{60, 11, 27, 26, 29, 58, 36};
+    int last_clock [7] = '{60, 11, 27, 26, 30, 58, 36};
 
     logic        clk = 1'b0;
     logic        reset_n;

@@ -63,7 +63,7 @@ module jamdel_sequencer_tb;
                 ~row_write,
                 reading && phase >= 4 && phase <= 11,
                 reading && phase >= 13 && phase <= 27,
-                reading && phase == 29,
+                reading && phase >= 29 && phase <= 30,
                 reading && phase >= 31 && phase <= 58};
     endfunction
 

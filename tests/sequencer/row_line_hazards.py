@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-# ternary check of the row lines of the mapped sequencer
+# ternary check of the row lines of the routed sequencer
 # A line that stays determined while the changing registers are unknown cannot glitch, whatever the gate delays.
 
 kit = os.environ['PDK_ROOT'] + '/sky130A/libs.ref/sky130_fd_sc_hd'
@@ -43,7 +43,7 @@ def ternary(expr, inputs):
 netlist = open(sys.argv[1]).read().replace('\n+', ' ')
 top = re.search(r'^\.SUBCKT (\S+) (.*)$', netlist, re.M | re.I)
 ports = top[2].split()
-gates, flops = [], []
+gates, registers = [], {}
 for line in netlist.split('\n'):
     if not line.startswith('X'):
         continue
@@ -51,7 +51,7 @@ for line in netlist.split('\n'):
     cell, nets = words[-1], words[1:-1]
     connection = dict(zip(pins[cell], nets))
     if 'df' in cell:
-        flops.append(connection)
+        registers[words[0][1:]] = connection['Q']
         continue
     for out, f in functions[cell].items():
         used = sorted(set(re.findall(r'\b([A-Z]\w*)\b', f)))
@@ -72,14 +72,18 @@ def evaluate(values):
 def bits(name, value, width):
     return {f'{name}.{i}': bool((value >> i) & 1) for i in range(width)}
 
+# A register's output net can be renamed by buffering, but its flip-flop keeps the register's name.
+def net(name):
+    return registers.get(name.replace('.', '_'), name)
+
 def check(first, last, frames, fixed, unknown):
     values = {'dvdd': True, 'avss': False}
     values.update(bits('first_row', first, 5))
     values.update(bits('last_row', last, 5))
     values.update(bits('frame_clocks', frames % 4096, 12))
-    values.update(fixed)
+    values.update({net(name): value for name, value in fixed.items()})
     for name in unknown:
-        values[name] = None
+        values[net(name)] = None
     result = evaluate(values)
     bad = [f'{line}.{r}' for line in ('select', 'write', 'write_n', 'rst_n') for r in range(32) if result.get(f'{line}.{r}') is None]
     return bad
@@ -87,6 +91,10 @@ def check(first, last, frames, fixed, unknown):
 states = [f'frame_clock.{i}' for i in range(12)] + ['reading'] + [f'offset.{i}' for i in range(5)]
 enables = ['select_on', 'write_on', 'reset_on']
 phases = ['autozero', 'writeback', 'restore', 'amplify']
+missing = [name for name in states + enables + phases + ['running'] if net(name) not in registers.values()]
+if missing:
+    print('registers not found in the netlist:', missing)
+    sys.exit(1)
 failures = 0
 for first, last, frames in [(0, 31, 2048), (0, 1, 214), (31, 0, 214), (5, 20, 1100), (20, 3, 1500)]:
     # edge into phase 62: offset moves with every enable low
