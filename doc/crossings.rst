@@ -60,7 +60,7 @@ Each block's shortest bench was run once at the crossings that the specification
 Results
 -------
 
-Figures from `make crossings` (`signoff sim records/crossings.toml stability gain settle droop noise step` at the nine crossings), run on 22 December 2026. Every binding row is met at every crossing. The two stretch rows are missed, as they are at some locked corners.
+Figures from `signoff sim records/crossings.toml stability gain settle droop noise step` at the nine crossings (the command of `make crossings`), run on 22 December 2026 on the circuits as committed: the write-back compensation, the strong-inversion bias block of unit devices and the 9 uA amplifier bias. Every row, the two stretch rows included, is met at every crossing. The write-back margin is the worse of out at 2 pF and out at its own wiring. An earlier run on the same day failed the noise bench's operating point at ff_high_cold, which the shunt of 1e14 Ohm now in that bench mended.
 
 .. list-table:: Figures at each crossing
    :header-rows: 1
@@ -74,77 +74,77 @@ Figures from `make crossings` (`signoff sim records/crossings.toml stability gai
      - Amplifier phase margin (deg)
      - Write-back phase margin (deg)
    * - ss_cold
-     - 0.042
-     - 7.962
-     - 0.83
+     - 0.061
+     - 7.960
+     - 0.67
      - 0.10
-     - 359
-     - 67.9
-     - 48.2
+     - 228
+     - 67.3
+     - 78.3
    * - ff_low_hot
-     - 0.127
-     - 7.977
-     - 1.11
+     - 0.145
+     - 7.937
+     - 0.81
      - 0.39
-     - 420
-     - 66.8
-     - 55.6
+     - 286
+     - 67.0
+     - 81.5
    * - ff_high_cold
-     - 0.117
-     - 7.943
-     - 0.93
+     - 0.107
+     - 7.945
+     - 0.69
      - 0.13
-     - 370
-     - 68.5
-     - 57.3
+     - 251
+     - 68.8
+     - 82.1
    * - sf_low_cold
-     - 0.130
+     - 0.132
      - 7.951
-     - 0.90
+     - 0.66
      - 0.12
-     - 359
-     - 68.3
-     - 52.6
+     - 237
+     - 68.0
+     - 80.3
    * - fs_low_cold
-     - 0.035
-     - 7.964
-     - 0.87
-     - 1.17
-     - 369
-     - 66.8
-     - 54.1
-   * - sf_high_hot
-     - 0.146
-     - 7.915
-     - 1.04
-     - 0.12
-     - 404
-     - 68.5
-     - 56.7
-   * - fs_high_hot
-     - 0.050
-     - 7.947
-     - 1.03
-     - 0.11
-     - 413
-     - 69.1
-     - 56.7
-   * - ss_rc_low
      - 0.055
+     - 7.953
+     - 0.71
+     - 1.17
+     - 241
+     - 66.2
+     - 81.1
+   * - sf_high_hot
+     - 0.148
+     - 7.951
+     - 0.75
+     - 0.12
+     - 270
+     - 68.9
+     - 81.6
+   * - fs_high_hot
+     - 0.064
+     - 7.957
+     - 0.81
+     - 0.11
+     - 274
+     - 69.5
+     - 81.9
+   * - ss_rc_low
+     - 0.056
      - 7.978
-     - 0.83
+     - 0.67
      - 0.13
-     - 384
-     - 65.9
-     - 47.5
+     - 249
+     - 65.1
+     - 78.7
    * - ff_rc_high
-     - 0.097
-     - 7.958
-     - 1.09
+     - 0.124
+     - 7.954
+     - 0.80
      - 0.10
-     - 388
-     - 69.7
-     - 58.2
+     - 261
+     - 70.4
+     - 82.0
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
@@ -157,23 +157,23 @@ Figures from `make crossings` (`signoff sim records/crossings.toml stability gai
    * - step
      - step
      - at most 1 mV
-     - 0.146 mV at sf_high_hot
+     - 0.148 mV at sf_high_hot
      - met
    * - gain
      - gain
      - 7.76 to 8.24
-     - 7.915 at sf_high_hot
+     - 7.937 at ff_low_hot
      - met
    * - settling
      - settle
      - at most 2 us
-     - 1.108 us at ff_low_hot
+     - 0.813 us at fs_high_hot
      - met
    * - settling_fast (stretch)
      - settle
      - at most 1 us
-     - 1.108 us at ff_low_hot
-     - missed at ff_low_hot, sf_high_hot, fs_high_hot and ff_rc_high
+     - 0.813 us at fs_high_hot
+     - met
    * - droop
      - droop
      - at most 2 mV
@@ -182,17 +182,17 @@ Figures from `make crossings` (`signoff sim records/crossings.toml stability gai
    * - noise (stretch)
      - noise
      - at most 300 uV rms
-     - 420 uV rms at ff_low_hot
-     - missed at every crossing
+     - 286 uV rms at ff_low_hot
+     - met
    * - amplifier_phase_margin
      - stability
      - at least 60 deg
-     - 65.9 deg at ss_rc_low
+     - 65.1 deg at ss_rc_low
      - met
    * - writeback_phase_margin
      - stability
      - at least 45 deg
-     - 47.5 deg at ss_rc_low
+     - 78.3 deg at ss_cold
      - met
 
 Mended at the crossings

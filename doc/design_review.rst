@@ -152,3 +152,103 @@ The plan for drawing the amplifier, building the column model and running the se
      - medium
      - The project row model_gain holds the amplifier gain that the model bench measures to 7.76 to 8.24 at tt. The planted feedback-gate fault gives 3.93 there while the model still agrees within 1.72% (`signoff sim signoff/jamdel.toml model --corner tt` on a patched copy, 22 December 2026).
      - fault_circuit_model, tests/faults/feedback_gate_phase.patch
+
+Review of the drawn amplifier, the model and the flow
+-----------------------------------------------------
+
+The landed column, with the amplifier drawn and extracted, the model, the sequencer's flow and the datasheet, was read as a design review and run. The findings below were shown on that design and fixed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The power bench ran the Yosys-mapped sequencer, with one clock buffer and no clock tree, as transistors and printed phase_error_clocks = 1.915 at tt, while power_uw was printed whatever the phase error. With a 5 ns maximum step the same netlist ran autozero inside amplify.
+     - high
+     - The clock's ramps fell between the simulator's steps, so flip-flops latched wrong counts (failure notes, section "Clock edges between breakpoints in the power bench"); the clock now steps on its own corners with 100 ps edges, and a 5 ns maximum step gives the same sequence. The power benches simulate the routed netlist that the flow signs off, built by make before sign-off, and print power only while the slot count and every phase's clocks are within 0.1 clock of the table (0.006 clock at 2000 frames/s, 0.012 at 4000).
+     - power and power_4000 rows, which print count_error_clocks and phase_error_clocks
+   * - 25
+     - The noise stretch row read 359 to 417 uV.
+     - medium
+     - Compensation gates on wline (about 15 pF) set the write-back loop at 1.4 to 1.9 MHz at both loads, the reference and line sinks run in strong inversion, and the amplifier bias rose to 9 uA. The estimate reads 228 to 286 uV at the four corners, under the row, and over the 270 uV goal at ff_hot (failure notes, section "Noise estimate brought under the stretch row").
+     - noise row at every corner, with its terms and the write-back term at both loads printed
+   * - 26
+     - settling_fast read 1.095 us at ff_hot.
+     - medium
+     - The amplifier bias rose from 6.0 to 9.0 uA, nine copies of the reference unit, which gives the input pair about a third more transconductance at ff_hot. Settling reads 0.67 to 0.80 us at the four corners.
+     - settling_fast row at every corner
+   * - 27
+     - The output offset moved with the stored level, because out drifted in the open-loop clock after a one-clock restore and dragged the floating inn.
+     - low
+     - Restore lasts clocks 29 and 30 and ends as amplify begins, so inn is held until the amplify switch closes. At ff_hot the identical-frame offset is 0.098 mV for the darkest row and 0.109 mV for the brightest, 0.011 mV apart.
+     - the function bench, which prints the identical-frame offset of its darkest and brightest row
+   * - 28
+     - The route from the summing node to inn (at least 143 um, 12.5 fF) was in no netlist, and the column netlist said that sum and inn took their wiring from the layout.
+     - medium
+     - The column netlist and the slot fixture carry 6.5 fF on each side of the amplify switch, with the route described beside them.
+     - gain, step and function rows
+   * - 29
+     - CI took about 250 CPU-minutes, over the two hours that a landing allows on 2 cores.
+     - high
+     - Whole-column benches start from a charged photodiode and a valid first frame instead of a start-up frame, the offset row runs on a one-row slot bench with the sequencer's phases, benches whose window holds rows 0 and 31 tie the other rows' lines to their levels, the flow runs once in make, and droop_low_supply drops the runs that repeat the droop row. The CPU time of each bench is in the failure notes, section "CPU time of the sign-off run".
+     - CI's CPU time, recorded with each run
+   * - 30
+     - The model's defaults were not typical values, while the datasheet said they were.
+     - low
+     - The defaults come from model/jamdel_column_typical.svh, which `make model-defaults` writes from the model bench at tt.
+     - sequencer bench, which runs on the defaults
+   * - 31
+     - The README's droop rows named the extracted amplifier, which the droop deck does not hold, and comments in the bias block, the switch cell, the pixel and the layout script were stale or gave no reason.
+     - low
+     - Corrected. The layout script names the pattern of every matched row and the rule or reason beside each offset.
+     - README, cells and layout script
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the stretch rows, the 4000 frames/s mode, the drawn pixel and column strip and the column ADC was read by hand calculation and a small loop model. Each finding was checked and the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A sampling ADC holds its capacitor off out while it converts, which overlaps write-back, so a write-back loop compensated by out's 2 pF would lose most of its margin.
+     - high
+     - The compensation gates sit on wline, so the loop keeps 78.3 degrees or more at every corner with out at its own wiring (50 fF) and at 2 pF. The noise bench takes the worse of the two loads.
+     - writeback_phase_margin row, four loops in the stability bench; noise row
+   * - 33
+     - With the ramp at the start of its sweep during comparator autozero, a zero difference read code 0, and rows above the range kept the previous row's code.
+     - high
+     - The ADC plan parks the ramp at its count-512 level through autozero and closes the latches at count 1023.
+     - ADC rows, when the ADC is built
+   * - 34
+     - A comparator's delay moves its codes by 1 to 2 counts across corners, and a 204.8 MHz counter at 4000 frames/s was covered by nothing.
+     - medium
+     - The ADC plan judges codes against the same run's zero code and keeps the counter at 102.4 MHz with 9 bits at 4000 frames/s.
+     - ADC rows, when the ADC is built
+   * - 35
+     - The noise allocation started from terms that the filtered design no longer had.
+     - medium
+     - The design was taken to the measured terms (failure notes, section "Noise estimate brought under the stretch row").
+     - noise row
+   * - 36
+     - The named CI cuts reached about 160 CPU-minutes, not 120.
+     - medium
+     - Per-bench CPU is measured and recorded, and the cuts of finding 29 were taken.
+     - CI's CPU time
+   * - 37
+     - Autozero at 4000 frames/s lasts 0.98 us, not 0.5 us.
+     - low
+     - The plan was corrected. The step bench at 8.192 MHz runs every phase at that length.
+     - step_4000 row

@@ -102,9 +102,105 @@ The power bench's first slot drew 3% more than its second. With a 1 ns clock fro
 Noise estimate above the stretch row
 ------------------------------------
 
-With every term counted, the noise estimate reads 359 to 417 uV rms at the four corners against the 300 uV stretch row. The write-back loop integrates the white noise of the line sinks, the followers and the amplifier up to its 12 MHz closed-loop bandwidth at each of two uncorrelated writes, which gives about 285 uV at tt, and autozero samples the amplifier and the bias reference over the amplifier's unity-gain bandwidth. Follower flicker noise is only about 19 uV each, and followers with four times the gate area gave 379 uV against 382 uV. Side runs at tt with 8 pF and 20 pF on out during write-back (3.1 and 1.1 MHz of loop bandwidth) gave 301 and 280 uV. The cells were not changed, because a slower write-back loop must first be shown to settle in its 3.4 us, and the stretch row is printed as missed with its terms.
+With every term counted, the noise estimate reads 359 to 417 uV rms at the four corners against the 300 uV stretch row. The write-back loop integrates the white noise of the line sinks, the followers and the amplifier up to its 12 MHz closed-loop bandwidth at each of two uncorrelated writes, which gives about 285 uV at tt, and autozero samples the amplifier and the bias reference over the amplifier's unity-gain bandwidth. Follower flicker noise is only about 19 uV each, and followers with four times the gate area gave 379 uV against 382 uV. Side runs at tt with 8 pF and 20 pF on out during write-back (3.1 and 1.1 MHz of loop bandwidth) gave 301 and 280 uV. The cells were not changed then, because a slower write-back loop had first to be shown to settle in its 3.4 us. The section "Noise estimate brought under the stretch row" gives the levers that were taken later.
 
 Model offset taken at the wrong level
 -------------------------------------
 
 The first model bench measured the amplifier's gain and output offset with the slot fixture's photodiode level of 1.0 V, as the gain bench does, and fitted the followers from 0.85 to 1.25 V. The model then read 3.93% from the transistors at ff_hot (-28.00 against -26.94 mV) and 1.22% at tt, against 3%. At ff_hot the step bench reads the photodiode at 0.84 V, because the bench photodiode's capacitance falls to 697 fF there. The output offset moves with the stored level, from -0.04 mV at 1.0 V to -0.75 mV at 0.84 V at ff_hot, while the transistors moved lineout2 by only 0.2% less than lineout1 and the model overstated the lineout1 change by 1.1% through its follower fit. Most of the miss was the offset. The amplifier deck now starts from the brightest level of the specified photocurrents at the corner, computed from the measured capacitance, and the followers are fitted over the specified range of 325 to 568 pA. The model then agrees within 0.04 to 0.65% at the four corners (`signoff sim signoff/jamdel.toml model -j 4`, 22 December 2026).
+
+Noise estimate brought under the stretch row
+--------------------------------------------
+
+The noise estimate read 382 uV at tt and 417 uV at ff_hot. A per-device breakdown of the write-back term at tt put the line sinks at 111 uV each, the followers at 95 uV each and the amplifier's ten folding sinks at 150 uV together, all integrated over the 6.4 MHz write-back loop at each of two writes. These levers were tried in turn, each in the noise bench (`signoff sim signoff/jamdel.toml noise`, 22 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ff_hot
+     - Kept
+   * - four 16/16 nfet gates on wline as write-back compensation, a 1 MOhm and 2 pF filter on the sink gate line, strong-inversion line sinks and reference, 9 uA of amplifier bias, and folding sinks of 6/8 in strong inversion
+     - 251 uV
+     - 280 uV
+     - no: the folding node rose to 0.25 V, and the gain with out at 0.35 V fell from 62.7 to 45 dB at ff_hot
+   * - the same with the drawn folding sinks and six compensation gates
+     - 254 uV
+     - 286 uV
+     - yes
+   * - a 57 kOhm res_high_po in the autozero path, which band-limits what autozero samples onto the summing node
+     - 233 uV
+     - 264 uV
+     - no, see "Autozero resistor and the simulator's tolerance"
+   * - eight compensation gates, no resistor and no sink gate filter
+     - 252 uV
+     - 284 uV
+     - yes
+
+The eight gates (about 15 pF) hold the write-back loop between 1.4 and 1.9 MHz with out at 2 pF or at its own wiring. With the bias block built from unit devices (section "Mirror ratio set by the kit's model bins"), the estimate reads 228 to 286 uV at the four corners, under the 300 uV row and over the 270 uV goal at ff_hot alone. Most of what remains is the amplifier between autozero, restore and the read (145 uV at tt) and the kT/C of the photodiode, the store and the summing node, which together make 145 uV and move only with those capacitors.
+
+Filtered sink gate kicked by the deselected lines
+-------------------------------------------------
+
+With a 1 MOhm and 2 pF filter between the reference and the gates of the line sinks and the amplifier bias, the step error rose to 1.26 mV at tt against 1 mV. Between slots no row drives the lines, so the sinks pull them to ground and fall into triode, and their gate-drain capacitance steps the filtered gate down by millivolts. That node recovers with the filter's 2 us time constant, so lineout2 was still 1 mV from its final level when autozero sampled it (`signoff sim signoff/jamdel.toml step --corner tt`, 22 December 2026). The reference and the line sinks now run in strong inversion (1/5 and 3/5 at the same current density), which leaves the reference so little noise that the filter lowered the estimate by only 1 uV at tt (227 against 228 uV). The filter was removed.
+
+Autozero resistor and the simulator's tolerance
+-----------------------------------------------
+
+A 57 kOhm resistor in the autozero path cut the estimate by about 25 uV, but it made the amplifier's offset depend on the simulator's tolerance. Between the switch and the summing node it raised the step error from 0.06 to 0.22 mV at tt, because the switch then opened onto a node of a few femtofarads and its half-size dummy on the summing node took back more charge than the switch left there. Between inn and the switch the step error went back to 0.07 mV, but the model bench's amplifier deck, which runs at reltol=1e-5, then read an output offset of +1.21 mV against -0.51 mV without the resistor, and model_agreement missed at 4.0% at tt and 6.3% at ff_hot. At reltol=1e-3, the whole-column benches' setting, the same deck read -0.59 mV with the resistor. The charge that the switch shares through the resistor is a stiff event that the column benches' tolerance does not resolve, so those benches would have understated a 0.2 mV offset (amplifier deck of `signoff sim signoff/jamdel.toml model --corner tt`, rerun by hand at three tolerances, 22 December 2026). The resistor was removed, and two more compensation gates took part of its place.
+
+One-clock restore at 4000 frames/s
+----------------------------------
+
+With the sequencer clock at 8.192 MHz, a restore of one clock lasts 122 ns, and the amplifier could not slew out from the write line level back to vref in it. The step at 4000 frames/s read 3.4 to 6.7 mV at the four corners. Restore now lasts clocks 29 and 30, which is 244 ns at 8.192 MHz, as long as the old restore at 4.096 MHz, and the step reads 0.04 to 0.09 mV (a copy of the step deck at the doubled clock, 22 December 2026). The change also closes the open-loop clock between restore and amplify, in which out drifted and dragged the floating inverting input, and the amplify switch's local inverters now keep restore and amplify from overlapping. The identical-frame offset at ff_hot differs by 0.012 mV between the darkest and the brightest row of the function bench. The 1 MHz supply ripple error at ss_cold moved from 0.36 to 0.46 mV on the previous cells, because the inverting input's sample now falls a quarter of a ripple period later.
+
+Gain at the ends of the output range
+------------------------------------
+
+The amplifier bias rose from 6.0 to 9.0 uA for settling at ff_hot, and the drawn amplifier's bias stacks were not resized, so the folding node and the mirror devices lose headroom. On the schematic amplifier at ss_hot, the DC gain with out at 0.35 V fell from 61.4 to 51.9 dB and with out at 1.28 V from 72.1 to 67.2 dB (65.0 dB on the extracted amplifier), while it stays at 71 dB or more from 0.5 to 1.1 V, where autozero and amplify work (a copy of the stability bench with its probe offsets moved, 22 December 2026). At 1.28 V only write-back works, and its loop error is the same at both writes of a level. The stacks are to be resized when the amplifier is redrawn.
+
+Clock edges between breakpoints in the power bench
+--------------------------------------------------
+
+The power bench read a phase error of 1.915 clocks at tt. Write-back lasted 14 clocks instead of 15 and amplify 27.05 and 26.08 instead of 28, and with a 5 ns maximum step the same netlist ran autozero inside amplify and no restore. After restore grew to two clocks, a rerun ended row 0's select after 15 clocks and never selected row 1. The phase windows were not at fault, since each began half a clock before its slot and held every phase of the table.
+
+The fault was in the simulation, not in the sequencer. The clock rose over 20 ns and was squared by two kit inverters, so the inverters switched between two corners of the source, where ngspice was taking steps of 5 to 11 ns. The edge, the clock buffer and the flip-flops then switched within one step, with trapezoidal ringing after it. When such a step was rejected, the shorter retry started from the rejected solution and kept the latches in its state, so the counter and the row offset jumped ahead. Two toggling flip-flops clocked the same way counted wrongly at trtol=1, at trtol=0.1 and with Gear integration, and correctly with a 10 ps or 100 ps maximum step or with 100 ps edges straight from the source. A pulse source with 100 ps edges skipped the corner at the end of an edge 5 times in 636, and its repeating PWL form 10 times, while a PWL source with every corner written out skipped none (ngspice 45 runs at tt, 22 December 2026).
+
+The control block now writes every corner of the clock into a PWL source with 100 ps edges, and the two inverters drive the sequencer from it, so every flip-flop switches just after a corner, where ngspice restarts with short steps. The bench now runs the routed netlist of the stock flow with its clock tree, port buffers and lumped wire capacitance, over one row slot and the first two clocks of the next. It prints the power only while select, write and write_n of rows 0 and 1 and the four phases each match the slot table within 0.1 clock and pulse once. With the edges on corners, device bypass moved the power by 0.03% and the phase edges by under 0.001 clock and took a quarter off the run, so the bench uses it again. A second deck runs the same fixture at 4000 frames/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Maximum step
+     - count_error_clocks
+     - phase_error_clocks
+     - Power
+   * - power, 2000 frames/s
+     - 100 ns
+     - 0.0058
+     - 0.0058
+     - 158.38 uW
+   * - power_4000, 4000 frames/s
+     - 100 ns
+     - 0.0116
+     - 0.0117
+     - 166.80 uW
+   * - power, 2000 frames/s
+     - 5 ns
+     - 0.0058
+     - 0.0058
+     - 158.39 uW
+   * - power_4000, 4000 frames/s
+     - 5 ns
+     - 0.0116
+     - 0.0117
+     - 166.81 uW
+
+The 100 ns rows are from `signoff sim signoff/jamdel.toml power --corner tt` and the same command for power_4000, on 22 December 2026. The 5 ns rows are from the decks of those runs with only the maximum step changed, run in ngspice 45 outside CI.
+
+Mirror ratio set by the kit's model bins
+----------------------------------------
+
+The amplifier bias was first a single 7/5 device against the 1/5 reference, meant for 7 uA. It gave 9.06 uA at tt, 8.31 uA at ff_hot and 9.84 uA at ss_cold, because a 7 um device falls in another of the kit's model bins than the 1 um reference, with another threshold. The line sinks (3/5) happened to land within 3% of their ratio. Every mirror device of the bias block is now a copy of the 1/5 reference unit, nine for the amplifier bias and three for each line sink, and the bias reads 8.96 to 8.98 uA at the four corners and each sink unit 1.00 to 1.01 uA (operating points of the bias block with the amplifier, 22 December 2026).

@@ -228,7 +228,7 @@ def described(record):
 
 def step_response(run, png):
     record = run_record(run, "step.raw")
-    start = CLOCK + 2 * FRAME_CLOCKS * CLOCK
+    start = CLOCK + FRAME_CLOCKS * CLOCK
     time = record.vector("time")
     end = min(start + SLOT_CLOCKS * CLOCK, time[-1])
 
@@ -247,7 +247,7 @@ def step_response(run, png):
         slot_time, values = levels[name]
         high = values > threshold
         if not high.any() or high[-1]:
-            raise InputError(f"{record.path}: {name} does not turn on and off within the row slot of frame 2")
+            raise InputError(f"{record.path}: {name} does not turn on and off within the row slot of frame 1")
         edges = numpy.flatnonzero(numpy.diff(high.astype(int))) + 1
         for first, last in zip(numpy.r_[0, edges], numpy.r_[edges, len(high)]):
             if high[first]:
@@ -258,7 +258,7 @@ def step_response(run, png):
     strip.set_yticks(range(len(PHASES)), list(PHASES))
     strip.set_ylim(len(PHASES) - 0.5, -0.5)
     strip.grid(False, axis="y")
-    strip.set_xlabel("time from the row slot start, frame 2 (µs)")
+    strip.set_xlabel("time from the row slot start, frame 1 (µs)")
     strip.set_xlim(0, 1e6 * (end - start))
 
     save(figure, png, [described(record)])
