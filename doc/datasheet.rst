@@ -201,12 +201,12 @@ Worst and typical figures over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 
      - 0.716 us
      - 0.802 us, ff_hot
      -
-   * - droop over 500 us at 70 C
+   * - droop over 500 us at 70 C, droop bench
      - 2 mV
      - 0.117 mV
      - 0.132 mV, ff_hot
      -
-   * - droop over 500 us at 70 C and 1.62 V
+   * - droop over 500 us at 70 C and 1.62 V, droop bench
      - 2 mV
      - 0.137 mV
      - 0.389 mV, ff_hot
@@ -247,7 +247,7 @@ Worst and typical figures over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 
      - 286 uV rms, ff_hot
      -
 
-The drawn amplifier's own gain comes from `signoff sim signoff/jamdel_amplifier.toml amplifier_gain` on the same day. The power figures come from the power benches, which run the sequencer's routed netlist as transistors. The sequencer rows are listed under Sequencer below.
+The drawn amplifier's own gain comes from `signoff sim signoff/jamdel_amplifier.toml amplifier_gain` on the same day. The droop rows come from the droop bench, which holds two pixels and the bias block without the amplifier: a store at 0.86 V and one at 1.28 V, with the write line alternating between those two levels through 1 kOhm and the pfet wells on avdd. In the column the write line rests on vout_ref (0.8 V) between writes, and the wells hang on avdd through 1 MOhm and 2 pF. A store held there falls faster than in the bench, and the sign-off runs give no figure for it. The power figures come from the power benches, which run the sequencer's routed netlist as transistors. The sequencer rows are listed under Sequencer below.
 
 .. image:: settling.png
 
@@ -255,7 +255,7 @@ Settling of the output into 2 pF after a 0.71 V step at tt and ss_hot, with the 
 
 .. image:: droop.png
 
-Droop of a low and a high store over a 500 us frame at 70 C, at tt and ff_hot (droop bench, `make plots`, 22 December 2026). Both stores fall, by 0.116 and 0.117 mV at tt and by 0.130 and 0.132 mV at ff_hot.
+Droop of a store at 0.86 V and one at 1.28 V over a 500 us frame at 70 C, at tt and ff_hot, in the droop bench, whose write line alternates between those two levels (`make plots`, 22 December 2026). Both stores fall, by 0.116 and 0.117 mV at tt and by 0.130 and 0.132 mV at ff_hot. A store held in the column, where the write line rests on vout_ref between writes, falls faster.
 
 Supply ripple
 -------------

@@ -207,6 +207,11 @@ The landed column, with the amplifier drawn and extracted, the model, the sequen
      - low
      - Corrected. The layout script names the pattern of every matched row and the rule or reason beside each offset.
      - README, cells and layout script
+   * - 38
+     - The ripple sweep and path tables read as the present column's, and the droop rows omitted the droop bench's conditions.
+     - low
+     - Both name their circuits and conditions.
+     - ripple document, datasheet, README
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -41,8 +41,8 @@ From `signoff sim signoff/jamdel.toml` runs of every bench at the four corners o
 | gain_mismatch, 30 samples | 7.76 to 8.24 each | 7.936 to 7.989 | tt | extracted amplifier, schematic pixel, bias and switches | yes |
 | settling to 0.2% into 2 pF | at most 2 us | 0.668 to 0.802 us | four | extracted amplifier, schematic pixel, bias and switches | yes |
 | settling_fast (stretch) | at most 1 us | 0.668 to 0.802 us | four | extracted amplifier, schematic pixel, bias and switches | yes |
-| droop over 500 us at 70 C | at most 2 mV | 0.103 to 0.132 mV | four | schematic pixels and bias | yes |
-| droop_low_supply, at 1.62 V and 70 C | at most 2 mV | 0.137 and 0.389 mV | tt, ff_hot | schematic pixels and bias | yes |
+| droop over 500 us at 70 C, droop bench | at most 2 mV | 0.103 to 0.132 mV | four | schematic pixels and bias | yes |
+| droop_low_supply, droop bench at 1.62 V and 70 C | at most 2 mV | 0.137 and 0.389 mV | tt, ff_hot | schematic pixels and bias | yes |
 | supply_ripple, 20 mV at 1 MHz | at most 1 mV | 0.472 to 0.501 mV | four | extracted amplifier, schematic pixels, bias and switches | yes |
 | offset sigma, 30 samples | at most 4 mV | 0.060 mV | tt | extracted amplifier, schematic pixel, bias and switches | yes |
 | power, sequencer included | at most 350 uW | 155.3 uW | tt | routed sequencer in transistors, extracted amplifier, schematic pixels, bias and switches | yes |
@@ -61,7 +61,7 @@ From `signoff sim signoff/jamdel.toml` runs of every bench at the four corners o
 | goal step_with_droop_mv | at most 1 mV | 0.272 mV | worst of each | extracted amplifier, schematic pixels, bias and switches | yes |
 | amplifier gain, alone | 7.76 to 8.24 | 7.951 to 7.961 | four | extracted layout | yes |
 
-The noise goal of 270 uV is met at tt, ss_cold and ss_hot and missed at ff_hot. The datasheet (doc/datasheet.rst) gives the typical figures with a 4000 frames/s column, the noise terms, the power breakdown and the model's parameters. The four planted faults are each caught: the write-back switch phase by the gain row, one C_in unit's top plate left off the summing node by LVS, the feedback gate on the write-back phase by model_gain, and write held into the gap before restore by sequencer_bench.
+The droop rows come from the droop bench, which holds a store at 0.86 V and one at 1.28 V while the write line alternates between those two levels through 1 kOhm. In the column the write line rests on vout_ref (0.8 V) between writes, and a store held there falls faster; the sign-off runs give no figure for it. The noise goal of 270 uV is met at tt, ss_cold and ss_hot and missed at ff_hot. The datasheet (doc/datasheet.rst) gives the typical figures with a 4000 frames/s column, the noise terms, the power breakdown and the model's parameters. The four planted faults are each caught: the write-back switch phase by the gain row, one C_in unit's top plate left off the summing node by LVS, the feedback gate on the write-back phase by model_gain, and write held into the gap before restore by sequencer_bench.
 
 ![amplifier layout](doc/amplifier_layout.png)
 
