@@ -88,7 +88,7 @@ Worst error in mV, input-referred, by ripple frequency and by the ripple's phase
      - 0.332
      - 0.454
 
-From `make ripple-sweep RIPPLE_JOBS=2` at tt, run on 22 December 2026 (35 minutes) on the circuits before the two-clock restore and the write-back compensation, not on the committed column; the last column from the same target on the first pixel and the schematic amplifier, the same day. Those circuits read 0.36 mV at 1 MHz and tt, against 0.472 mV for the committed column in the supply_ripple row, so the table shows where the error comes from and not its present size. In that run the error was not monotonic in frequency. It was largest at 2.5 MHz (0.625 mV) and at 0.5 MHz (0.555 mV), where the ripple sampled at autozero and the ripple read during amplify add nearly in phase. Those frequencies are outside the specification's row and were run at tt alone.
+From `make ripple-sweep RIPPLE_JOBS=2` at tt, run on 22 December 2026 (35 minutes) on the circuits before the two-clock restore and the write-back compensation, not on the committed column; the last column from the same target on the first pixel and the schematic amplifier, the same day. Those circuits read 0.36 mV at 1 MHz and tt, against 0.472 mV for the committed column in the supply_ripple row (`signoff sim signoff/jamdel.toml ripple --corner tt`, 22 December 2026), so the table shows where the error comes from and not its present size. In that run the error was not monotonic in frequency. It was largest at 2.5 MHz (0.625 mV) and at 0.5 MHz (0.555 mV), where the ripple sampled at autozero and the ripple read during amplify add nearly in phase. Those frequencies are outside the specification's row and were run at tt alone.
 
 Path breakdown
 --------------
@@ -148,6 +148,6 @@ Worst error in mV, input-referred, with the 1 MHz ripple on one block's supply. 
      - 0.360
      - 0.534
 
-From `make ripple-paths RIPPLE_JOBS=2` at tt, run on 22 December 2026 (about 30 minutes) on the circuits before the two-clock restore and the write-back compensation, not on the committed column; the last column from the same target on the first pixel and the schematic amplifier, the same day. Those circuits read 0.36 mV with all supplies rippled, against 0.472 mV for the committed column in the supply_ripple row, so the table shows where the error comes from and not its present size. The row of all supplies matches the 1 MHz row of the sweep on the same circuits, which checked the split copies against the column.
+From `make ripple-paths RIPPLE_JOBS=2` at tt, run on 22 December 2026 (about 30 minutes) on the circuits before the two-clock restore and the write-back compensation, not on the committed column; the last column from the same target on the first pixel and the schematic amplifier, the same day. Those circuits read 0.36 mV with all supplies rippled, against the committed column's 0.472 mV given under the sweep, so the table shows where the error comes from and not its present size. The row of all supplies matches the 1 MHz row of the sweep on the same circuits, which checked the split copies against the column.
 
 On the first pixel the pixels carried 0.446 of the 0.534 mV. The supply reached lineout2 through the drain of the storage follower and, through the junctions and body effect of the write gate's pfets, from their n-wells into the store, about equally. Ripple on lineout2 is sampled at the end of autozero and read again throughout amplify, so the error lies between once and twice its amplitude, depending on the phase. The pixels' pfet wells now hang on avdd through 1 MOhm and 2 pF in the column, which removed the well path. The follower's drain path remains (a longer follower passes nearly as much), and in the table above the row drivers, whose gates couple into a quiet well, are the next largest path.
